@@ -1,0 +1,41 @@
+ac: transimpedance bandwidth at mid code
+.include spice/ciia_amp.spice
+.include benches/bridge.spice
+
+* Supply, bias and control
+vsupply vdd 0 {vdd}
+ibias_source vdd ibias dc 5u
+ven en 0 {vdd}
+vclk clk 0 0
+vhold hold 0 {vdd}
+
+* Mid trim code
+vt5 t5 0 {vdd}
+vt4 t4 0 0
+vt3 t3 0 0
+vt2 t2 0 0
+vt1 t1 0 0
+vt0 t0 0 0
+
+* Amplifier, sensor and loads
+xdut vdd 0 inp inn outp outn ibias en clk cmp pg en_i clk_i hold t0 t1 t2 t3 t4 t5 ciia_core
+xsensor inp inn idiff ciia_bridge icm={icm}
+vidiff idiff 0 0
+cload_p outp 0 2p
+cload_n outn 0 2p
+
+* Differential drive of 1 A in all, so Vod reads in ohms
+iac_p 0 inp dc 0 ac 0.5
+iac_n inn 0 dc 0 ac 0.5
+
+.control
+ac dec 40 1k 100meg
+let zdb = db(v(outp) - v(outn))
+let target = zdb[0] - 3
+meas ac bw_hz when zdb = $&target fall = 1
+let bw_mhz = bw_hz / 1e6
+let rt_ac_kohm = mag(v(outp)[0] - v(outn)[0]) / 1e3
+echo "rt_ac_kohm = $&rt_ac_kohm"
+echo "bw_mhz = $&bw_mhz"
+.endc
+.end

@@ -1,0 +1,52 @@
+whole: enable, calibrate, then 0, +4 and -4 uA
+.include spice/ciia_amp.spice
+.include benches/bridge.spice
+.model ciia_cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ciia_cal.vvp"]
+
+* Supply, bias, enable and clock
+vsupply vdd 0 {vdd}
+ibias_source vdd ibias dc 5u
+ven en 0 pwl(0 0 1u 0 1.001u {vdd})
+vclock clock 0 pulse(0 {vdd} 0.25u 1n 1n 499n 1u)
+rclock clock clk 1k
+
+* Amplifier, sensor and loads
+xdut vdd 0 inp inn outp outn ibias en clk done ciia_amp
+xsensor pin_p pin_n idiff ciia_bridge icm={icm}
+vsense_p pin_p inp 0
+vsense_n pin_n inn 0
+vidiff idiff 0 pwl(0 0 22u 0 22.02u 4 25u 4 25.02u -4)
+cload_p outp 0 2p
+cload_n outn 0 2p
+cload_done done 0 5f
+
+.control
+tran 2n 28u
+let vod = v(outp) - v(outn)
+let id = i(vsense_p) - i(vsense_n)
+let supply_current = -i(vsupply)
+
+* Calibration time from enable
+let half = 0.5 * v(vdd)[0]
+meas tran t_en when v(en) = $&half rise = 1
+meas tran t_done when v(done) = $&half rise = 1
+let cal_us = (t_done - t_en) * 1e6
+
+* Held output and current at zero, +4 and -4 uA
+meas tran vod_zero avg vod from = 21u to = 22u
+meas tran id_zero avg id from = 21u to = 22u
+meas tran vod_pos avg vod from = 24.5u to = 25u
+meas tran id_pos avg id from = 24.5u to = 25u
+meas tran vod_neg avg vod from = 27.5u to = 28u
+meas tran id_neg avg id from = 27.5u to = 28u
+meas tran idd_avg avg supply_current from = 21u to = 22u
+let rt = (vod_pos - vod_neg) / (id_pos - id_neg)
+let offset_na = abs(vod_zero / rt - id_zero) * 1e9
+let rt_kohm = rt / 1e3
+let power_uw = idd_avg * v(vdd)[0] * 1e6
+echo "cal_us = $&cal_us"
+echo "offset_na = $&offset_na"
+echo "rt_kohm = $&rt_kohm"
+echo "power_uw = $&power_uw"
+.endc
+.end
