@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := ciia_bias ciia_buffer ciia_tia ciia_dac ciia_comp
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlists rtl unit signoff test clean
+.PHONY: all netlists rtl unit signoff test ramp-slow clean
 
 # Build, then run the whole-circuit bench at tt
 all: netlists rtl
@@ -39,6 +39,10 @@ signoff: netlists rtl
 test: netlists rtl unit signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# Run a 1 ms supply ramp with enable high, outside CI
+ramp-slow: netlists rtl
+	signoff sim signoff/ciia.toml ramp_slow --corner tt --at vdd=1.62
 
 clean:
 	rm -rf build

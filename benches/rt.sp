@@ -51,12 +51,23 @@ foreach bit 5 4 3 2 1 0
 end
 echo "code = $&code"
 
-* Step the sensor by -4 and +4 uA
+* Quiescent current of the common-gate stages and the input pins
+let iq_ua = 0.5e6 * (@m.xdut.xbuffer.xmn1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xbuffer.xmn2.msky130_fd_pr__nfet_01v8_lvt[id])
+let vin_v = 0.5 * (v(inp) + v(inn))
+echo "iq_ua = $&iq_ua"
+echo "vin_v = $&vin_v"
+
+* Step the sensor to -4 and +4 uA at the pins. The arms share the signal with
+* the input resistance, so the imbalance is scaled once to land on 4 uA.
 dc vidiff -4 4 8
+let id = i(vsense_p) - i(vsense_n)
+let level = 4 * 8u / (id[1] - id[0])
+set level = "$&level"
+dc vidiff -$level $level $level
 let vod = v(outp) - v(outn)
 let id = i(vsense_p) - i(vsense_n)
-let rt_kohm = (vod[1] - vod[0]) / (id[1] - id[0]) / 1e3
-let id_span_ua = 1e6 * (id[1] - id[0])
+let rt_kohm = (vod[2] - vod[0]) / (id[2] - id[0]) / 1e3
+let id_span_ua = 1e6 * (id[2] - id[0])
 echo "id_span_ua = $&id_span_ua"
 echo "rt_kohm = $&rt_kohm"
 .endc

@@ -15,7 +15,8 @@ xdut vdd 0 inp inn outp outn ibias en clk done ciia_amp
 xsensor pin_p pin_n idiff ciia_bridge icm={icm}
 vsense_p pin_p inp 0
 vsense_n pin_n inn 0
-vidiff idiff 0 pwl(0 0 22u 0 22.02u 4 25u 4 25.02u -4)
+* About 4.5 uA of imbalance gives near 4 uA at the pins, the rest flowing in the arms
+vidiff idiff 0 pwl(0 0 22u 0 22.02u 4.5 25u 4.5 25.02u -4.5)
 cload_p outp 0 2p
 cload_n outn 0 2p
 cload_done done 0 5f
@@ -44,6 +45,10 @@ let rt = (vod_pos - vod_neg) / (id_pos - id_neg)
 let offset_na = abs(vod_zero / rt - id_zero) * 1e9
 let rt_kohm = rt / 1e3
 let power_uw = idd_avg * v(vdd)[0] * 1e6
+let id_pos_ua = id_pos * 1e6
+let id_neg_ua = id_neg * 1e6
+echo "id_pos_ua = $&id_pos_ua"
+echo "id_neg_ua = $&id_neg_ua"
 echo "cal_us = $&cal_us"
 echo "offset_na = $&offset_na"
 echo "rt_kohm = $&rt_kohm"

@@ -11,11 +11,11 @@ xen_buf en vss vss vdd vdd en_i sky130_fd_sc_hd__buf_2
 xclk_buf clk vss vss vdd vdd clk_i sky130_fd_sc_hd__buf_2
 
 * Bias and power-good
-xbias vdd vss ibias en_i pg_a vcm itia idac BUFBIAS ciia_bias
+xbias vdd vss ibias en_i pg_a vcm itia idac ib_buf ciia_bias
 xpg_buf pg_a vss vss vdd vdd pg sky130_fd_sc_hd__buf_2
 
 * Signal path
-xbuffer vdd vss inp inn sum_p sum_n BUFBIAS ciia_buffer
+xbuffer vdd vss inp inn sum_p sum_n ib_buf ciia_buffer
 xtia vdd vss sum_p sum_n outp outn vcm itia ciia_tia
 xdac vdd vss sum_p sum_n idac d0 d1 d2 d3 d4 d5 ciia_dac
 
