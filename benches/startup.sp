@@ -45,24 +45,26 @@ let t_last = t_last + (t_vcm - t_last) * (t_vcm gt t_last)
 let t_last = t_last + (t_vin - t_last) * (t_vin gt t_last)
 let settle_enable_us = (t_last - 1u) * 1e6
 
-* Supply ramp, settled from the end of the ramp, then calibrated
-meas tran ramp_vod_end find vod at = 24.5u
-meas tran ramp_vcm_end find vcm at = 24.5u
-meas tran ramp_vin_end find vin at = 24.5u
+* Supply ramp, settled from the end of the ramp until the search moves the code
+meas tran t_search when v(xdut.hold) = $&half fall = 1 from = 17u
+let t_end = t_search + 0.4u
+meas tran ramp_vod_end find vod at = $&t_end
+meas tran ramp_vcm_end find vcm at = $&t_end
+meas tran ramp_vin_end find vin at = $&t_end
 let vod_error = abs(vod - ramp_vod_end) - 5m
 let vcm_error = abs(vcm - ramp_vcm_end) - 10m
 let vin_error = abs(vin - ramp_vin_end) - 5m
 let ramp_t_vod = 17u
 let ramp_t_vcm = 17u
 let ramp_t_vin = 17u
-meas tran ramp_t_vod when vod_error = 0 cross = last from = 17u to = 24.5u
-meas tran ramp_t_vcm when vcm_error = 0 cross = last from = 17u to = 24.5u
-meas tran ramp_t_vin when vin_error = 0 cross = last from = 17u to = 24.5u
+meas tran ramp_t_vod when vod_error = 0 cross = last from = 17u to = $&t_end
+meas tran ramp_t_vcm when vcm_error = 0 cross = last from = 17u to = $&t_end
+meas tran ramp_t_vin when vin_error = 0 cross = last from = 17u to = $&t_end
 let t_last = ramp_t_vod
 let t_last = t_last + (ramp_t_vcm - t_last) * (ramp_t_vcm gt t_last)
 let t_last = t_last + (ramp_t_vin - t_last) * (ramp_t_vin gt t_last)
 let settle_ramp_us = (t_last - 17u) * 1e6
-meas tran t_done when v(done) = $&half rise = 2
+meas tran t_done when v(done) = $&half rise = 1 from = 17u
 let ramp_cal_us = (t_done - 17u) * 1e6
 
 let settle_us = settle_enable_us

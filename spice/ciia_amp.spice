@@ -40,10 +40,12 @@ xcmp_buf decision vss vss vdd vdd cmp sky130_fd_sc_hd__buf_2
 xcore vdd vss inp inn outp outn ibias en clk cmp pg en_i clk_i hold t0 t1 t2 t3 t4 t5 ciia_core
 
 * Logic and its bridges
+* The input bridge has one threshold and no unknown band, because a clock edge
+* that passes through unknown reaches the logic as two rising edges.
 alogic_in [clk_i en_i pg cmp] [clk_d en_d pg_d cmp_d] ciia_to_logic
 alogic [clk_d en_d pg_d cmp_d] [t5_d t4_d t3_d t2_d t1_d t0_d done_d hold_d] ciia_cal_logic
 alogic_out [t5_d t4_d t3_d t2_d t1_d t0_d done_d hold_d] [t5 t4 t3 t2 t1 t0 done_a hold] ciia_from_logic
 xdone_buf done_a vss vss vdd vdd done sky130_fd_sc_hd__buf_2
-.model ciia_to_logic adc_bridge in_low={0.5 * vdd - 0.01} in_high={0.5 * vdd + 0.01}
+.model ciia_to_logic adc_bridge in_low={0.5 * vdd} in_high={0.5 * vdd}
 .model ciia_from_logic dac_bridge out_low=0 out_high={vdd}
 .ends ciia_amp

@@ -1,0 +1,41 @@
+Design failures
+===============
+
+Each note gives a failure met while the amplifier was built, its cause and its fix.
+Where a limit of the specification was missed, the attempts at it are listed in
+order, so that three recorded attempts can be shown for any row that stays unmet.
+
+Double clock edges in the calibration logic
+-------------------------------------------
+
+After a power cycle with en high, the whole circuit skipped trim bit 3 and held
+code 010111, which left Vod at -109 mV (about 0.5 uA at the input). A trace of
+the logic showed two rising clock edges at one instant. The analog-to-logic
+bridges had a 20 mV band between their low and high thresholds, and a clock edge
+that landed in that band passed through the unknown state. Verilog counts both
+0 to x and x to 1 as rising edges. The bridges now have a single threshold at
+half the supply, and the startup bench's power-cycle case calibrates correctly.
+
+Latch-up of the transimpedance amplifier at its operating point
+---------------------------------------------------------------
+
+The first cut of the TIA found a DC operating point with both outputs, both
+summing nodes and the input pair off. The common-mode path through Rf is a
+positive feedback loop that holds that state. A 2.5 uA bleed sink on each
+first-stage output removes it, and the block recovers from the forced state in
+1 to 1.7 us at every corner.
+
+Comparator offset that followed its last decision
+-------------------------------------------------
+
+With the SR latch hung directly on the StrongARM outputs, the latch's input load
+depended on the held state and gave about 1 mV of state-dependent offset at
+ff_hot. Two inverters on each side now buffer the latch.
+
+A model bin with negative mobility
+----------------------------------
+
+pfet_01v8 at L of 0.5 to 1 um and W of 3 to 5 um has a negative mobility at ss
+and -20 C. Plain ngspice stops on it, while the sign-off runs in compatibility
+mode went on and gave a DNL of 0.117 LSB at ss_cold. Every device of the trim DAC
+now avoids that bin.

@@ -1,0 +1,78 @@
+# ciia: current-input instrumentation amplifier
+
+ciia is an analog hard IP block on SKY130 that reads a resistive bridge sensor by its
+current. It converts a differential sensor current of ±4 uA into ±0.8 V of differential
+output through 200 kOhm of transimpedance, while the bridge pushes 10 to 30 uA of
+common-mode current into each input. A common-mode separation loop takes the common-mode
+current to ground through matched diode-like sinks, common-gate stages pass the
+differential current to cascoded mirrors, and a fully differential two-stage Miller
+transimpedance amplifier (TIA) turns it into a voltage. At enable, a 6-bit trim DAC is set
+by a successive-approximation search on a StrongARM comparator, and the code is held.
+
+```
+              ciia_bias (ibias 5 uA, en, power-good, vcm, bias currents)
+ inp ──┬─────────────────────┐
+       │ ciia_buffer         │ sinks M3/M4 on kk, pair M1/M2 on K, CG gates on G
+ inn ──┴─────────────────────┴──► sum_p, sum_n ──► ciia_tia (Rf ‖ Cf, CMFB) ──► outp, outn
+                                      ▲                                            │
+                                 ciia_dac ◄── trim[5:0] ◄── ciia_cal (SAR) ◄── ciia_comp
+                                                        clk, en ──►  done
+```
+
+The leaf cells are xschem schematics in `xschem/`. `spice/ciia_amp.spice` joins them with
+kit standard cells between the logic and the analog blocks, and holds the whole amplifier
+`ciia_amp`, whose calibration logic (`rtl/ciia_cal.sv`) runs in ngspice through d_cosim
+and Icarus.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| inp, inn | current in | sensor inputs, low impedance, held near 0.55 to 0.8 V |
+| outp, outn | voltage out | common mode vdd/2, ±0.4 V each, for 2 pF each |
+| ibias | current in | 5 uA from vdd |
+| en | logic in | high enables the bias and starts calibration; low powers down and resets the logic |
+| clk | logic in | 1 MHz calibration clock |
+| done | logic out | calibration finished and code held |
+
+The search trims out whatever differential current flows while it runs. You must keep
+the bridge balanced (zero differential current) from en rising until done rises, because
+any imbalance present then is stored as offset. With en low, the sinks are off and the
+input pins float up towards the bridge excitation, so the sensor draws no current.
+
+## Calibration
+
+The logic is reset while en or power-good is low, and the reset is released through two
+flip-flops. The trim code starts at mid scale (100000), the logic waits 6 clock cycles for
+the loops to settle, and then tries one bit a cycle from the MSB. The comparator is strobed
+on each falling clock edge, and the logic takes its decision on the next rising edge. done
+rises about 13 us after en, and the comparator clock stops.
+
+| Code | Net current into sum_p |
+|---|---|
+| c (0 to 63) | (c − 31.5) × 62.5 nA, the same at the input |
+
+## Results
+
+RESULTS_TABLE
+
+## Building and testing
+
+You need the SKY130 kit under `$PDK_ROOT`, xschem, ngspice with d_cosim, Icarus Verilog,
+Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool, which must be
+installed on the machine. Only a run whose last line reads SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is on the pending list
+(`signoff/pending`).
+
+| Command | What it does |
+|---|---|
+| `make` | netlists the leaf cells, compiles the logic and runs the whole-circuit bench at tt, printing its figures |
+| `make test` | what CI runs: builds everything, runs the unit tests, runs `signoff run signoff/ciia.toml` whole and prints `signoff/pending` |
+| `make ramp-slow` | a 1 ms supply ramp with en high on the whole circuit, outside CI |
+| `signoff sim signoff/ciia.toml BENCH --corner tt` | one bench at one corner, while designing |
+
+## Documents
+
+- `doc/design_review.rst` holds the review findings and the bench or run that covers each.
+- `doc/failures.rst` holds the design failures met so far, with their causes and fixes.
