@@ -2,7 +2,6 @@
 
 import importlib.util
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -146,18 +145,22 @@ rout n3 out 1
 """
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is needed")
-@pytest.mark.parametrize("second", [2e6, 2e7])
-def test_script_on_known_loop(tmp_path, second):
-    # Loop gain 100 * 10 * 1 = 1000, poles at 1 kHz and SECOND
+def run_script(tmp_path, second, net):
+    """Run the script on the behavioural loop, as a command bench would."""
     (tmp_path / "header.spice").write_text("* header\n")
     (tmp_path / "cells.spice").write_text(LOOP_CELLS.replace("SECOND", f"{second:g}"))
     (tmp_path / "fixture.sp").write_text("known loop\nxdut out loop\n.end\n")
     environment = dict(os.environ, SIGNOFF_HEADER=str(tmp_path / "header.spice"),
                        SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_DIR=str(tmp_path))
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "loopgain.py"), "--fixture",
-                             str(tmp_path / "fixture.sp"), "--cell", "loop", "--path", "xdut", "--net", "n3"],
-                            capture_output=True, text=True, env=environment, cwd=ROOT)
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "loopgain.py"), "--fixture",
+                           str(tmp_path / "fixture.sp"), "--cell", "loop", "--path", "xdut", "--net", net],
+                          capture_output=True, text=True, env=environment, cwd=ROOT)
+
+
+@pytest.mark.parametrize("second", [2e6, 2e7])
+def test_script_on_known_loop(tmp_path, second):
+    # Loop gain 100 * 10 * 1 = 1000, poles at 1 kHz and SECOND
+    result = run_script(tmp_path, second, "n3")
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
     expected, crossover = analytic_margin(1000, 1e3, second)
@@ -166,15 +169,7 @@ def test_script_on_known_loop(tmp_path, second):
     assert float(figures["gain_10hz_db"]) == pytest.approx(60, abs=0.2)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is needed")
 def test_script_fails_without_the_net(tmp_path):
-    (tmp_path / "header.spice").write_text("* header\n")
-    (tmp_path / "cells.spice").write_text(LOOP_CELLS.replace("SECOND", "1e7"))
-    (tmp_path / "fixture.sp").write_text("known loop\nxdut out loop\n.end\n")
-    environment = dict(os.environ, SIGNOFF_HEADER=str(tmp_path / "header.spice"),
-                       SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_DIR=str(tmp_path))
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "loopgain.py"), "--fixture",
-                             str(tmp_path / "fixture.sp"), "--cell", "loop", "--path", "xdut", "--net", "absent"],
-                            capture_output=True, text=True, env=environment, cwd=ROOT)
+    result = run_script(tmp_path, 1e7, "absent")
     assert result.returncode != 0
     assert "pm_deg" not in result.stdout
