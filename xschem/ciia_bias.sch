@@ -106,15 +106,6 @@ C {lab_pin.sym} 680 480 0 0 {name=l38 lab=ng}
 C {lab_pin.sym} 720 510 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 720 480 0 1 {name=l40 lab=vss}
 T {1 uA into the pmos diode} 790 470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 640 0 0 {name=MNDET L=8 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 720 610 0 1 {name=l41 lab=det}
-C {lab_pin.sym} 680 640 0 0 {name=l42 lab=ng}
-C {lab_pin.sym} 720 670 0 1 {name=l43 lab=vss}
-C {lab_pin.sym} 720 640 0 1 {name=l44 lab=vss}
-T {0.5 uA through the supply detector stack} 790 630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 800 0 0 {name=MNREFOK L=4 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -143,15 +134,15 @@ C {lab_pin.sym} 1380 160 0 0 {name=l54 lab=pb}
 C {lab_pin.sym} 1420 190 0 1 {name=l55 lab=itia}
 C {lab_pin.sym} 1420 160 0 1 {name=l56 lab=vdd}
 T {5 uA into the TIA diode, five 2/4 fingers} 1490 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 320 0 0 {name=MPCMP L=8 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 320 0 0 {name=MPCMP L=4 W=1.4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1420 290 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 1380 320 0 0 {name=l58 lab=pb}
-C {lab_pin.sym} 1420 350 0 1 {name=l59 lab=vgood_b}
+C {lab_pin.sym} 1420 350 0 1 {name=l59 lab=cmp}
 C {lab_pin.sym} 1420 320 0 1 {name=l60 lab=vdd}
-T {about 0.25 uA load of the supply comparator} 1490 310 0 0 0.2 0.2 {}
+T {0.7 uA threshold, 70 % of the monitor current} 1490 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 480 0 0 {name=MPWEAK L=20 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -161,81 +152,205 @@ C {lab_pin.sym} 1380 480 0 0 {name=l62 lab=vss}
 C {lab_pin.sym} 1420 510 0 1 {name=l63 lab=rsense}
 C {lab_pin.sym} 1420 480 0 1 {name=l64 lab=vdd}
 T {always-on pull-up, well under 1 uA} 1490 470 0 0 0.2 0.2 {}
-T {Supply detector and power-good} 2100 -60 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 0 0 0 {name=MPDET L=2 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {Supply detector and power-good} 2100 -180 0 0 0.3 0.3 {}
+T {The monitor current falls once MPMON runs out of headroom, at 1.40 to 1.58 V of vdd.
+The nfet stack runs a little above its zero-tempco current, so the trip rises slightly with
+temperature, as the headroom that the buffer needs does.} 2100 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 0 0 0 {name=MPMON L=4 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2120 -30 0 1 {name=l65 lab=vdd}
-C {lab_pin.sym} 2080 0 0 0 {name=l66 lab=det_r}
-C {lab_pin.sym} 2120 30 0 1 {name=l67 lab=det_r}
-C {lab_pin.sym} 2120 0 0 1 {name=l68 lab=vdd}
-T {diode drop of the detector stack} 2190 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2100 160 0 0 {name=RDET0 L=140.0 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2100 130 0 1 {name=l69 lab=det_r}
-C {lab_pin.sym} 2100 190 0 1 {name=l70 lab=det1}
-C {lab_pin.sym} 2080 160 0 0 {name=l71 lab=vss}
-T {four 140 um segments set the detected supply level} 2190 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2100 320 0 0 {name=RDET1 L=140.0 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2100 290 0 1 {name=l72 lab=det1}
-C {lab_pin.sym} 2100 350 0 1 {name=l73 lab=det2}
-C {lab_pin.sym} 2080 320 0 0 {name=l74 lab=vss}
-T {four 140 um segments set the detected supply level} 2190 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2100 480 0 0 {name=RDET2 L=140.0 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2100 450 0 1 {name=l75 lab=det2}
-C {lab_pin.sym} 2100 510 0 1 {name=l76 lab=det3}
-C {lab_pin.sym} 2080 480 0 0 {name=l77 lab=vss}
-T {four 140 um segments set the detected supply level} 2190 470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2100 640 0 0 {name=RDET3 L=140.0 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2100 610 0 1 {name=l78 lab=det3}
-C {lab_pin.sym} 2100 670 0 1 {name=l79 lab=det}
-C {lab_pin.sym} 2080 640 0 0 {name=l80 lab=vss}
-T {four 140 um segments set the detected supply level} 2190 630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 800 0 0 {name=MNCMP L=1 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {lab_pin.sym} 2120 -30 0 1 {name=l200 lab=vdd}
+C {lab_pin.sym} 2080 0 0 0 {name=l201 lab=pb}
+C {lab_pin.sym} 2120 30 0 1 {name=l202 lab=mon_s}
+C {lab_pin.sym} 2120 0 0 1 {name=l203 lab=vdd}
+T {1 uA monitor current, drops out of saturation at the trip} 2190 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2100 160 0 0 {name=RMONH L=22 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2100 130 0 1 {name=l204 lab=mon_s}
+C {lab_pin.sym} 2100 190 0 1 {name=l205 lab=mon_h}
+C {lab_pin.sym} 2080 160 0 0 {name=l206 lab=vss}
+T {hysteresis share of the margin, shorted while the supply is good} 2190 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 320 0 0 {name=MPHYS L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2120 770 0 1 {name=l81 lab=vgood_b}
-C {lab_pin.sym} 2080 800 0 0 {name=l82 lab=det}
-C {lab_pin.sym} 2120 830 0 1 {name=l83 lab=vss}
-C {lab_pin.sym} 2120 800 0 1 {name=l84 lab=vss}
-T {trips when det reaches its threshold, near 1.3 V of vdd at tt} 2190 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 960 0 0 {name=MNORP1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 2120 290 0 1 {name=l207 lab=mon_s}
+C {lab_pin.sym} 2080 320 0 0 {name=l208 lab=vgood_b}
+C {lab_pin.sym} 2120 350 0 1 {name=l209 lab=mon_h}
+C {lab_pin.sym} 2120 320 0 1 {name=l210 lab=vdd}
+T {shorts RMONH once the supply is good} 2190 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2100 480 0 0 {name=RMONF0 L=160 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2100 450 0 1 {name=l290 lab=mon_h}
+C {lab_pin.sym} 2100 510 0 1 {name=l291 lab=mon_f}
+C {lab_pin.sym} 2080 480 0 0 {name=l292 lab=vss}
+T {fixed margin, two 160 um segments} 2190 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2400 480 0 0 {name=RMONF1 L=160 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2400 450 0 1 {name=l293 lab=mon_f}
+C {lab_pin.sym} 2400 510 0 1 {name=l294 lab=mon_z}
+C {lab_pin.sym} 2380 480 0 0 {name=l295 lab=vss}
+T {fixed margin, two 160 um segments} 2490 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 640 0 0 {name=MNZ1 L=8 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2120 930 0 1 {name=l85 lab=vdd}
-C {lab_pin.sym} 2080 960 0 0 {name=l86 lab=vgood_b}
-C {lab_pin.sym} 2120 990 0 1 {name=l87 lab=nor_m}
-C {lab_pin.sym} 2120 960 0 1 {name=l88 lab=vdd}
-T {nor of the two fault flags} 2190 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 1120 0 0 {name=MNORP2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 2120 610 0 1 {name=l214 lab=mon_z}
+C {lab_pin.sym} 2080 640 0 0 {name=l215 lab=mon_z}
+C {lab_pin.sym} 2120 670 0 1 {name=l216 lab=mon_z1}
+C {lab_pin.sym} 2120 640 0 1 {name=l217 lab=vss}
+T {four in series, a little above their zero-tempco current} 2190 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 800 0 0 {name=MNZ2 L=8 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2120 1090 0 1 {name=l89 lab=nor_m}
-C {lab_pin.sym} 2080 1120 0 0 {name=l90 lab=rsense}
-C {lab_pin.sym} 2120 1150 0 1 {name=l91 lab=pg}
-C {lab_pin.sym} 2120 1120 0 1 {name=l92 lab=vdd}
-T {nor of the two fault flags} 2190 1110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1280 0 0 {name=MNORN1 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 2120 770 0 1 {name=l218 lab=mon_z1}
+C {lab_pin.sym} 2080 800 0 0 {name=l219 lab=mon_z}
+C {lab_pin.sym} 2120 830 0 1 {name=l220 lab=mon_z2}
+C {lab_pin.sym} 2120 800 0 1 {name=l221 lab=vss}
+T {four in series, a little above their zero-tempco current} 2190 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 960 0 0 {name=MNZ3 L=8 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2120 1250 0 1 {name=l93 lab=pg}
-C {lab_pin.sym} 2080 1280 0 0 {name=l94 lab=vgood_b}
-C {lab_pin.sym} 2120 1310 0 1 {name=l95 lab=vss}
-C {lab_pin.sym} 2120 1280 0 1 {name=l96 lab=vss}
-T {nor of the two fault flags} 2190 1270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1440 0 0 {name=MNORN2 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 2120 930 0 1 {name=l222 lab=mon_z2}
+C {lab_pin.sym} 2080 960 0 0 {name=l223 lab=mon_z}
+C {lab_pin.sym} 2120 990 0 1 {name=l224 lab=mon_z3}
+C {lab_pin.sym} 2120 960 0 1 {name=l225 lab=vss}
+T {four in series, a little above their zero-tempco current} 2190 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1120 0 0 {name=MNZ4 L=8 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2120 1410 0 1 {name=l97 lab=pg}
-C {lab_pin.sym} 2080 1440 0 0 {name=l98 lab=rsense}
-C {lab_pin.sym} 2120 1470 0 1 {name=l99 lab=vss}
-C {lab_pin.sym} 2120 1440 0 1 {name=l100 lab=vss}
-T {nor of the two fault flags} 2190 1430 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2120 1090 0 1 {name=l226 lab=mon_z3}
+C {lab_pin.sym} 2080 1120 0 0 {name=l227 lab=mon_z}
+C {lab_pin.sym} 2120 1150 0 1 {name=l228 lab=vss}
+C {lab_pin.sym} 2120 1120 0 1 {name=l229 lab=vss}
+T {four in series, a little above their zero-tempco current} 2190 1110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1280 0 0 {name=MNC1 L=8 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2120 1250 0 1 {name=l230 lab=cmp}
+C {lab_pin.sym} 2080 1280 0 0 {name=l231 lab=mon_z}
+C {lab_pin.sym} 2120 1310 0 1 {name=l232 lab=mon_c1}
+C {lab_pin.sym} 2120 1280 0 1 {name=l233 lab=vss}
+T {copy of the monitor current into the comparator} 2190 1270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1440 0 0 {name=MNC2 L=8 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2120 1410 0 1 {name=l234 lab=mon_c1}
+C {lab_pin.sym} 2080 1440 0 0 {name=l235 lab=mon_z}
+C {lab_pin.sym} 2120 1470 0 1 {name=l236 lab=mon_c2}
+C {lab_pin.sym} 2120 1440 0 1 {name=l237 lab=vss}
+T {copy of the monitor current into the comparator} 2190 1430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1600 0 0 {name=MNC3 L=8 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2120 1570 0 1 {name=l238 lab=mon_c2}
+C {lab_pin.sym} 2080 1600 0 0 {name=l239 lab=mon_z}
+C {lab_pin.sym} 2120 1630 0 1 {name=l240 lab=mon_c3}
+C {lab_pin.sym} 2120 1600 0 1 {name=l241 lab=vss}
+T {copy of the monitor current into the comparator} 2190 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1760 0 0 {name=MNC4 L=8 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2120 1730 0 1 {name=l242 lab=mon_c3}
+C {lab_pin.sym} 2080 1760 0 0 {name=l243 lab=mon_z}
+C {lab_pin.sym} 2120 1790 0 1 {name=l244 lab=vss}
+C {lab_pin.sym} 2120 1760 0 1 {name=l245 lab=vss}
+T {copy of the monitor current into the comparator} 2190 1750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1920 0 0 {name=MPCEN L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2120 1890 0 1 {name=l246 lab=vdd}
+C {lab_pin.sym} 2080 1920 0 0 {name=l247 lab=en}
+C {lab_pin.sym} 2120 1950 0 1 {name=l248 lab=cmp}
+C {lab_pin.sym} 2120 1920 0 1 {name=l249 lab=vdd}
+T {holds cmp high while disabled} 2190 1910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 2080 0 0 {name=MPGAIN L=1 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2120 2050 0 1 {name=l250 lab=vdd}
+C {lab_pin.sym} 2080 2080 0 0 {name=l251 lab=cmp}
+C {lab_pin.sym} 2120 2110 0 1 {name=l252 lab=vgood}
+C {lab_pin.sym} 2120 2080 0 1 {name=l253 lab=vdd}
+T {gain stage, trips close to vdd, far above the low level of cmp} 2190 2070 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 2240 0 0 {name=MNLOAD L=8 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2120 2210 0 1 {name=l254 lab=vgood}
+C {lab_pin.sym} 2080 2240 0 0 {name=l255 lab=ng}
+C {lab_pin.sym} 2120 2270 0 1 {name=l256 lab=vss}
+C {lab_pin.sym} 2120 2240 0 1 {name=l257 lab=vss}
+T {about 0.25 uA load of the gain stage} 2190 2230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 2240 0 0 {name=MNGOFF L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2420 2210 0 1 {name=l280 lab=vgood}
+C {lab_pin.sym} 2380 2240 0 0 {name=l281 lab=enb}
+C {lab_pin.sym} 2420 2270 0 1 {name=l282 lab=vss}
+C {lab_pin.sym} 2420 2240 0 1 {name=l283 lab=vss}
+T {holds vgood low while disabled} 2490 2230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 2400 0 0 {name=MPINV L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2120 2370 0 1 {name=l258 lab=vdd}
+C {lab_pin.sym} 2080 2400 0 0 {name=l259 lab=vgood}
+C {lab_pin.sym} 2120 2430 0 1 {name=l260 lab=vgood_b}
+C {lab_pin.sym} 2120 2400 0 1 {name=l261 lab=vdd}
+T {inverter, high while the supply is low} 2190 2390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 2560 0 0 {name=MNINV L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2120 2530 0 1 {name=l262 lab=vgood_b}
+C {lab_pin.sym} 2080 2560 0 0 {name=l263 lab=vgood}
+C {lab_pin.sym} 2120 2590 0 1 {name=l264 lab=vss}
+C {lab_pin.sym} 2120 2560 0 1 {name=l265 lab=vss}
+T {inverter, high while the supply is low} 2190 2550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 2720 0 0 {name=MNORP1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2120 2690 0 1 {name=l85 lab=vdd}
+C {lab_pin.sym} 2080 2720 0 0 {name=l86 lab=vgood_b}
+C {lab_pin.sym} 2120 2750 0 1 {name=l87 lab=nor_m}
+C {lab_pin.sym} 2120 2720 0 1 {name=l88 lab=vdd}
+T {nor of the two fault flags} 2190 2710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 2880 0 0 {name=MNORP2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2120 2850 0 1 {name=l89 lab=nor_m}
+C {lab_pin.sym} 2080 2880 0 0 {name=l90 lab=rsense}
+C {lab_pin.sym} 2120 2910 0 1 {name=l91 lab=pg}
+C {lab_pin.sym} 2120 2880 0 1 {name=l92 lab=vdd}
+T {nor of the two fault flags} 2190 2870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 3040 0 0 {name=MNORN1 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2120 3010 0 1 {name=l93 lab=pg}
+C {lab_pin.sym} 2080 3040 0 0 {name=l94 lab=vgood_b}
+C {lab_pin.sym} 2120 3070 0 1 {name=l95 lab=vss}
+C {lab_pin.sym} 2120 3040 0 1 {name=l96 lab=vss}
+T {nor of the two fault flags} 2190 3030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 3200 0 0 {name=MNORN2 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2120 3170 0 1 {name=l97 lab=pg}
+C {lab_pin.sym} 2080 3200 0 0 {name=l98 lab=rsense}
+C {lab_pin.sym} 2120 3230 0 1 {name=l99 lab=vss}
+C {lab_pin.sym} 2120 3200 0 1 {name=l100 lab=vss}
+T {nor of the two fault flags} 2190 3190 0 0 0.2 0.2 {}
 T {Output common-mode divider} 2800 -60 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=MVCM L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -302,7 +417,7 @@ C {capa.sym} 3500 480 0 0 {name=CWVCM m=1 value=10f footprint=1206 device="ceram
 C {lab_pin.sym} 3500 450 0 1 {name=l135 lab=vcm}
 C {lab_pin.sym} 3500 510 0 1 {name=l136 lab=vss}
 T {wire load estimate} 3560 470 0 0 0.2 0.2 {}
-C {capa.sym} 3500 640 0 0 {name=CWDET m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3500 610 0 1 {name=l137 lab=det}
+C {capa.sym} 3500 640 0 0 {name=CWCMP m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 3500 610 0 1 {name=l137 lab=cmp}
 C {lab_pin.sym} 3500 670 0 1 {name=l138 lab=vss}
 T {wire load estimate} 3560 630 0 0 0.2 0.2 {}

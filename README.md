@@ -29,7 +29,7 @@ and Icarus.
 | Pin | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| inp, inn | current in | sensor inputs, low impedance, held near 0.55 to 0.8 V |
+| inp, inn | current in | sensor inputs, low impedance, held near 0.56 to 0.81 V |
 | outp, outn | voltage out | common mode vdd/2, ±0.4 V each, for 2 pF each |
 | ibias | current in | 5 uA from vdd |
 | en | logic in | high enables the bias and starts calibration; low powers down and resets the logic |
@@ -39,7 +39,8 @@ and Icarus.
 The search trims out whatever differential current flows while it runs. You must keep
 the bridge balanced (zero differential current) from en rising until done rises, because
 any imbalance present then is stored as offset. With en low, the sinks are off and the
-input pins float up towards the bridge excitation, so the sensor draws no current.
+input pins float up towards the bridge excitation. The sensor then draws little current,
+but not none (1.3 uA a pin at ff_hot with icm set to 10 uA).
 
 ## Calibration
 
