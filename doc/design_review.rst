@@ -3,7 +3,8 @@ Design review findings
 
 The plan of the amplifier was reviewed before design work by reviewers who had no
 part in it, working from the requirements and the plan alone. A second reading of
-the plan and the specification added cases 10 to 12. Each row gives the failing case,
+the plan and the specification added cases 10 to 12. A review of the first built circuit,
+by a reviewer who had no part in it, added cases 13 to 15. Each row gives the failing case,
 its severity, the fix, and the bench or run of this project that covers it. Where
 the covering part is not built yet, the row says so and the item stands in the
 pending list (``signoff/pending``).
@@ -107,4 +108,30 @@ pending list (``signoff/pending``).
      - minor
      - The pin table and datasheet state that the differential bridge current must be
        zero from en rising until done.
+     - Documentation (README, pins).
+   * - 13
+     - With en tied to the supply, power-good rose at 1.05 V at ff_hot, where the
+       common-gate stages carry 0.04 uA. After a 1 ms ramp to 1.62 V the search ended
+       at 1.05 V, and one of two mismatch samples held 292 nA of offset.
+     - serious
+     - Power-good also waits for a supply detector (stacked long nfet_01v8 devices and a
+       current comparator, with hysteresis) that trips between 1.41 and 1.57 V at every
+       corner and crossing that was run.
+     - Project row ``pg_supply_level`` (bench ``bias_ramp``, 1.4 to 1.6 V) at every
+       corner; ``make ramp-slow`` at ff_hot on two samples, recorded in the failure notes.
+   * - 14
+     - The loop break at kk leaves the level shifter's own loop closed. Broken at its
+       shunt gate (net D), that loop had 32 to 51 degrees of phase margin, and a 2 uA
+       common-mode step overshot kk by 17 % at ss_cold.
+     - serious
+     - Level shifter current from 8 to 12 uA, RZ from 93 to 21 kOhm, CZ from 0.5 to
+       3 pF. The margin at D is now 64 to 86 degrees. kk overshoots 11 % on the step,
+       and what remains comes from the separation loop itself.
+     - Project row ``pm_level_shifter`` (bench ``loop_fvf``, break at D) at every corner
+       and both icm; ``pm_separation`` row.
+   * - 15
+     - With en low the pins float up, but the sensor still draws 1.3 uA a pin at ff_hot
+       with icm set to 10 uA, while the user guide said that it draws none.
+     - minor
+     - The user guide gives the current that still flows.
      - Documentation (README, pins).

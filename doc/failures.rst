@@ -39,3 +39,21 @@ pfet_01v8 at L of 0.5 to 1 um and W of 3 to 5 um has a negative mobility at ss
 and -20 C. Plain ngspice stops on it, while the sign-off runs in compatibility
 mode went on and gave a DNL of 0.117 LSB at ss_cold. Every device of the trim DAC
 now avoids that bin.
+
+Calibration at a supply where the amplifier does not work
+---------------------------------------------------------
+
+A slow supply ramp with en high must not let the search run before the amplifier
+works. Each attempt was checked with ``make ramp-slow`` (a 1 ms ramp to 1.62 V,
+then the offset) and the bias cell's ramp bench.
+
+1. Power-good from the reference current alone rises near 0.9 V, which the plan's
+   second reading showed on paper.
+2. A supply detector made of a stack of thresholds tripped at 1.05 V at ff_hot,
+   1.31 V at tt and 1.55 V at ss_cold. At ff_hot the search ended at 1.05 V, where the
+   common-gate stages carry 0.04 uA, and mismatch sample 1 held 292 nA of offset
+   after the ramp (sample 2, 124 nA).
+3. A detector of stacked long nfet_01v8 devices at a near zero-temperature-coefficient
+   current, with a res_high_po margin and a current comparator, now trips between
+   1.41 and 1.57 V at every corner and crossing that was run, with 26 to 57 mV of
+   hysteresis. The project row ``pg_supply_level`` holds it between 1.4 and 1.6 V.

@@ -40,7 +40,7 @@ C {lab_pin.sym} -20 320 0 0 {name=l10 lab=ib_buf}
 C {lab_pin.sym} 20 350 0 1 {name=l11 lab=G}
 C {lab_pin.sym} 20 320 0 1 {name=l12 lab=vdd}
 T {Iq, 6 uA through MNR, copied by MN1 and MN2} 90 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 480 0 0 {name=MPL L=4 W=64 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 480 0 0 {name=MPL L=4 W=96 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -48,7 +48,7 @@ C {lab_pin.sym} 20 450 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} -20 480 0 0 {name=l14 lab=ib_buf}
 C {lab_pin.sym} 20 510 0 1 {name=l15 lab=D}
 C {lab_pin.sym} 20 480 0 1 {name=l16 lab=vdd}
-T {8 uA for the level shifter} 90 470 0 0 0.2 0.2 {}
+T {12 uA for the level shifter, the gm of MLA at this current sets the kk pole} 90 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 640 0 0 {name=MPN L=4 W=40 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -203,15 +203,15 @@ C {lab_pin.sym} 1380 1280 0 0 {name=l82 lab=D}
 C {lab_pin.sym} 1420 1310 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 1420 1280 0 1 {name=l84 lab=vss}
 T {FVF shunt, regular vt lifts D so MLA stays saturated} 1490 1270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1400 1440 0 0 {name=RZ L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 1440 0 0 {name=RZ L=23 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 1410 0 1 {name=l85 lab=D}
 C {lab_pin.sym} 1400 1470 0 1 {name=l86 lab=dz}
 C {lab_pin.sym} 1380 1440 0 0 {name=l87 lab=vss}
-T {about 90 kOhm, damps the FVF loop against the 3 pF on kk} 1490 1430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1600 0 0 {name=CZ model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+T {about 21 kOhm, keeps the pole of D with its parasitics above the local crossover} 1490 1430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1600 0 0 {name=CZ model=cap_mim_m3_1 W=39 L=39 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 1570 0 1 {name=l88 lab=dz}
 C {lab_pin.sym} 1400 1630 0 1 {name=l89 lab=vss}
-T {0.5 pF MIM, blocks dc from the damping resistor} 1490 1590 0 0 0.2 0.2 {}
+T {3 pF MIM, dominant pole of the local loop, zero with RZ near 2.5 MHz} 1490 1590 0 0 0.2 0.2 {}
 T {Sinks and input capacitors} 2100 -60 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 0 0 0 {name=M3A L=8 W=9.4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -527,3 +527,7 @@ C {capa.sym} 5600 0 0 0 {name=CWVBNCAS m=1 value=15f footprint=1206 device="cera
 C {lab_pin.sym} 5600 -30 0 1 {name=l230 lab=vb_ncas}
 C {lab_pin.sym} 5600 30 0 1 {name=l231 lab=vss}
 T {wire load estimate} 5660 -10 0 0 0.2 0.2 {}
+C {capa.sym} 5600 160 0 0 {name=CWD m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 5600 130 0 1 {name=l232 lab=D}
+C {lab_pin.sym} 5600 190 0 1 {name=l233 lab=vss}
+T {wire load estimate} 5660 150 0 0 0.2 0.2 {}

@@ -58,7 +58,9 @@ rises about 13 us after en, and the comparator clock stops.
 
 Every figure below is from the schematic of the leaf cells (no layout is drawn yet),
 from `signoff sim signoff/ciia.toml BENCH --corner C` runs of each bench at each corner.
-Where a row is set at two icm values, the worse is shown. CMRR and offset are the worst of
+Where a row is set at two icm values, the worse is shown. The power figures at ss_cold
+and ff_hot, and the separation margins, were taken before the last change of the bias cell
+and the level shifter and may differ by a few percent in the CI run. CMRR and offset are the worst of
 16 fixed-seed mismatch samples at 1.62 V. The CI run (`make test`) measures them again and
 prints the table in `build/signoff/ciia/spec/table.md`.
 
@@ -68,12 +70,12 @@ prints the table in `build/signoff/ciia/spec/table.md`.
 | bandwidth (MHz) | ≥ 1 | 2.10 | 1.72 | 2.56 | ac |
 | phase margin, differential (deg) | ≥ 55 | 78.8 | 88.1 | 69.6 | loop_dm |
 | phase margin, CMFB (deg) | ≥ 55 | 67.5 | 73.6 | 60.7 | loop_cmfb |
-| phase margin, separation (deg) | ≥ 55 | 69.0 | 68.5 | 69.8 | loop_sep |
+| phase margin, separation (deg) | ≥ 55 | 66.2 | 66.8 | 67.6 | loop_sep |
 | start-up (us) | ≤ 6 | 3.27 | 3.79 | 2.97 | startup |
 | CMRR at 100 kHz (dB) | ≥ 40 | 44.9 | 43.9 | 45.8 | cmrr |
 | offset after calibration (nA) | ≤ 200 | 105 | 159 | 73 | whole |
 | calibration time (us) | ≤ 20 | 13.25 | 13.25 | 13.25 | whole |
-| power (uW), row at tt only | ≤ 500 | 378 | 325 | 436 | whole |
+| power (uW), row at tt only | ≤ 500 | 386 | 325 | 436 | whole |
 | transimpedance, whole circuit (kOhm) | 160 to 240 | 204.3 | 223.4 | 183.1 | whole |
 | input noise at 100 kHz (pA/√Hz), stretch | ≤ 5 | 4.75 | 4.96 | 4.56 | noise |
 | logic bench failures, unknown outputs | 0, 0 | 0, 0 | | | logic |
@@ -87,7 +89,9 @@ The project adds rows of its own that cover findings of the design review.
 | trim span at the input (uA) | ≥ 3.6 | 3.94 | 3.94 | 3.94 | dac |
 | trim step at the input (nA) | 56.25 to 68.75 | 62.5 | 62.5 | 62.5 | dac |
 | common-gate quiescent current (uA) | 4 to 8 | 5.81 | 5.75 | 6.05 | rt |
-| calibration after a supply ramp with en high (us) | ≤ 20 | 12.25 | 13.25 | 11.25 | startup |
+| calibration after a supply ramp with en high (us) | ≤ 20 | 13.25 | 13.25 | 12.25 | startup |
+| level shifter loop phase margin (deg) | ≥ 55 | 69.9 | 64.3 | 76.1 | loop_fvf |
+| power-good supply level on a slow ramp (V) | 1.4 to 1.6 | 1.485 | 1.484 | 1.427 | bias_ramp |
 
 ## Building and testing
 
