@@ -70,7 +70,7 @@ prints the table in `build/signoff/ciia/spec/table.md`.
 | bandwidth (MHz) | ≥ 1 | 2.10 | 1.72 | 2.56 | ac |
 | phase margin, differential (deg) | ≥ 55 | 78.8 | 88.1 | 69.6 | loop_dm |
 | phase margin, CMFB (deg) | ≥ 55 | 67.5 | 73.6 | 60.7 | loop_cmfb |
-| phase margin, separation (deg) | ≥ 55 | 66.2 | 66.8 | 67.6 | loop_sep |
+| phase margin, separation (deg) | ≥ 55 | 66.7 | 66.8 | 67.6 | loop_sep |
 | start-up (us) | ≤ 6 | 3.27 | 3.79 | 2.97 | startup |
 | CMRR at 100 kHz (dB) | ≥ 40 | 44.9 | 43.9 | 45.8 | cmrr |
 | offset after calibration (nA) | ≤ 200 | 105 | 159 | 73 | whole |
