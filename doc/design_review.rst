@@ -118,7 +118,7 @@ pending list (``signoff/pending``).
        current comparator, with hysteresis) that trips between 1.41 and 1.57 V at every
        corner and crossing that was run.
      - Project row ``pg_supply_level`` (bench ``bias_ramp``, 1.4 to 1.6 V) at every
-       corner; ``make ramp-slow`` at ff_hot on two samples, recorded in the failure notes.
+       corner; ``make ramp-slow`` at ff_hot on two samples (37 and 39 nA after the ramp, 292 and 124 nA before), recorded in the failure notes.
    * - 14
      - The loop break at kk leaves the level shifter's own loop closed. Broken at its
        shunt gate (net D), that loop had 32 to 51 degrees of phase margin, and a 2 uA

@@ -57,3 +57,7 @@ then the offset) and the bias cell's ramp bench.
    current, with a res_high_po margin and a current comparator, now trips between
    1.41 and 1.57 V at every corner and crossing that was run, with 26 to 57 mV of
    hysteresis. The project row ``pg_supply_level`` holds it between 1.4 and 1.6 V.
+
+   After the change, ``make ramp-slow`` at ff_hot on the same two mismatch samples
+   ended the search at 1.47 and 1.45 V, and held 37 and 39 nA of offset (292 and
+   124 nA before). The ramp was not run again at tt or ss_cold.

@@ -56,42 +56,44 @@ rises about 13 us after en, and the comparator clock stops.
 
 ## Results
 
-Every figure below is from the schematic of the leaf cells (no layout is drawn yet),
-from `signoff sim signoff/ciia.toml BENCH --corner C` runs of each bench at each corner.
-Where a row is set at two icm values, the worse is shown. The power figures at ss_cold
-and ff_hot, and the separation margins, were taken before the last change of the bias cell
-and the level shifter and may differ by a few percent in the CI run. CMRR and offset are the worst of
-16 fixed-seed mismatch samples at 1.62 V. The CI run (`make test`) measures them again and
-prints the table in `build/signoff/ciia/spec/table.md`.
+Every figure below comes from the schematic of the leaf cells, because no layout is drawn
+yet. They are the worst cases of the `signoff run` that `make test` makes, at the corners
+tt, ss_cold and ff_hot and, where a row is set so, at icm of 10 and 30 uA. CMRR and offset
+are the worst of 16 fixed-seed mismatch samples at tt and 1.62 V. The run writes its own
+table to `build/signoff/ciia/spec/table.md`.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| transimpedance (kOhm) | 160 to 240 | 203.9 | 223.4 | 182.5 | rt |
-| bandwidth (MHz) | ≥ 1 | 2.10 | 1.72 | 2.56 | ac |
-| phase margin, differential (deg) | ≥ 55 | 78.8 | 88.1 | 69.6 | loop_dm |
-| phase margin, CMFB (deg) | ≥ 55 | 67.5 | 73.6 | 60.7 | loop_cmfb |
-| phase margin, separation (deg) | ≥ 55 | 66.7 | 66.8 | 67.6 | loop_sep |
-| start-up (us) | ≤ 6 | 3.27 | 3.79 | 2.97 | startup |
-| CMRR at 100 kHz (dB) | ≥ 40 | 44.9 | 43.9 | 45.8 | cmrr |
-| offset after calibration (nA) | ≤ 200 | 105 | 159 | 73 | whole |
-| calibration time (us) | ≤ 20 | 13.25 | 13.25 | 13.25 | whole |
-| power (uW), row at tt only | ≤ 500 | 386 | 325 | 436 | whole |
-| transimpedance, whole circuit (kOhm) | 160 to 240 | 204.3 | 223.4 | 183.1 | whole |
-| input noise at 100 kHz (pA/√Hz), stretch | ≤ 5 | 4.75 | 4.96 | 4.56 | noise |
-| logic bench failures, unknown outputs | 0, 0 | 0, 0 | | | logic |
-| model against transistors (%) | ≤ 3 | not built | | | model |
-| route violations, setup and hold slack | 0, ≥ 0, ≥ 0 | not built | | | flow |
+| Row | Limit | Worst | Where | Bench |
+|---|---|---|---|---|
+| transimpedance (kOhm) | 160 to 240 | 224.3 (least 182.5) | ss_cold, icm 10 uA | rt |
+| bandwidth (MHz) | ≥ 1 | 1.72 | ss_cold, icm 30 uA | ac |
+| phase margin, differential (deg) | ≥ 55 | 69.6 | ff_hot | loop_dm |
+| phase margin, CMFB (deg) | ≥ 55 | 60.7 | ff_hot | loop_cmfb |
+| phase margin, separation (deg) | ≥ 55 | 66.7 | tt, icm 30 uA | loop_sep |
+| start-up (us) | ≤ 6 | 3.79 | ss_cold | startup |
+| CMRR at 100 kHz (dB) | ≥ 40 | 46.6 | tt, icm 10 uA, sample 12 | cmrr |
+| offset after calibration (nA) | ≤ 200 | 89.6 | tt, sample 10 | whole |
+| calibration time (us) | ≤ 20 | 14.25 | every corner | whole |
+| power at tt, 1.8 V (uW) | ≤ 500 | 386 | tt | whole |
+| transimpedance, whole circuit (kOhm) | 160 to 240 | 223.4 (least 183.1) | ss_cold | whole |
+| input noise at 100 kHz (pA/√Hz), stretch | ≤ 5 | 4.93 | ss_cold | noise |
+| logic bench failures, unknown outputs | 0, 0 | 0, 0 | | logic |
+| model against transistors (%) | ≤ 3 | not built | | model |
+| route violations, setup and hold slack | 0, ≥ 0, ≥ 0 | not built | | flow |
 
 The project adds rows of its own that cover findings of the design review.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| trim span at the input (uA) | ≥ 3.6 | 3.94 | 3.94 | 3.94 | dac |
-| trim step at the input (nA) | 56.25 to 68.75 | 62.5 | 62.5 | 62.5 | dac |
-| common-gate quiescent current (uA) | 4 to 8 | 5.81 | 5.75 | 6.05 | rt |
-| calibration after a supply ramp with en high (us) | ≤ 20 | 13.25 | 13.25 | 12.25 | startup |
-| level shifter loop phase margin (deg) | ≥ 55 | 69.9 | 64.3 | 76.1 | loop_fvf |
-| power-good supply level on a slow ramp (V) | 1.4 to 1.6 | 1.485 | 1.484 | 1.427 | bias_ramp |
+| Row | Limit | Worst | Where | Bench |
+|---|---|---|---|---|
+| trim span at the input (uA) | ≥ 3.6 | 3.937 | ss_cold | dac |
+| trim step at the input (nA) | 56.25 to 68.75 | 62.49 | ss_cold | dac |
+| common-gate quiescent current (uA) | 4 to 8 | 5.58 to 6.53 | every corner | rt |
+| level shifter loop phase margin (deg) | ≥ 55 | 64.3 | ss_cold, icm 30 uA | loop_fvf |
+| power-good supply level on a slow ramp (V) | 1.4 to 1.6 | 1.427 to 1.485 | every corner | bias_ramp |
+| calibration after a supply ramp with en high (us) | ≤ 20 | 13.25 | ss_cold | startup |
+
+The mismatch runs were also made once at the other corners with `signoff sim`, before the
+last changes of the bias cell and the level shifter. The worst were 43.9 dB of CMRR and
+159 nA of offset, both at ss_cold.
 
 ## Building and testing
 
