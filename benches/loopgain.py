@@ -215,9 +215,9 @@ def main():
 
     print(f"loopgain: breaking {', '.join(args.net)} in {args.cell}", flush=True)
     deck, columns = build_deck(header, Path(netlist).read_text(), args.fixture, args.cell, args.path, args.net, signs)
-    (work / "loop.sp").write_text(deck)
     root = Path.cwd().resolve()
     deck = deck.replace("$ROOT", str(root))
+    (work / "loop.sp").write_text(deck)
     (work / ".spiceinit").write_text(SPICEINIT + f"setcs sourcepath = ( $sourcepath '{root}' )\n")
     ngspice = shutil.which("ngspice")
     if not ngspice:

@@ -40,6 +40,17 @@ and -20 C. Plain ngspice stops on it, while the sign-off runs in compatibility
 mode went on and gave a DNL of 0.117 LSB at ss_cold. Every device of the trim DAC
 now avoids that bin.
 
+Level shifter loop below its phase margin
+-----------------------------------------
+
+The break at kk, where the separation loop is judged, leaves the level shifter's own
+loop (MLA, node D, shunt MLB) closed. Broken at D, that loop had 32 to 51 degrees of
+margin, lowest at ss_cold with icm 30 uA, and a 2 uA common-mode step overshot kk by
+17 %. The parasitics on D made a pole with the 93 kOhm damping resistor right at the
+33 MHz crossover. The level shifter now runs at 12 uA (from 8), RZ is 21 kOhm and CZ
+3 pF, which gives 64 to 86 degrees at D and keeps 66 degrees or more at kk. A Miller
+capacitor from D to kk was tried first and made the margin worse.
+
 Calibration at a supply where the amplifier does not work
 ---------------------------------------------------------
 

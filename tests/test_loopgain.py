@@ -149,7 +149,7 @@ def run_script(tmp_path, second, net):
     """Run the script on the behavioural loop, as a command bench would."""
     (tmp_path / "header.spice").write_text("* header\n")
     (tmp_path / "cells.spice").write_text(LOOP_CELLS.replace("SECOND", f"{second:g}"))
-    (tmp_path / "fixture.sp").write_text("known loop\nxdut out loop\n.end\n")
+    (tmp_path / "fixture.sp").write_text("known loop\n* root $ROOT\nxdut out loop\n.end\n")
     environment = dict(os.environ, SIGNOFF_HEADER=str(tmp_path / "header.spice"),
                        SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_DIR=str(tmp_path))
     return subprocess.run([sys.executable, str(ROOT / "benches" / "loopgain.py"), "--fixture",
@@ -167,6 +167,9 @@ def test_script_on_known_loop(tmp_path, second):
     assert float(figures["pm_deg"]) == pytest.approx(expected, abs=1.0)
     assert float(figures["ugf_mhz"]) == pytest.approx(crossover / 1e6, rel=0.05)
     assert float(figures["gain_10hz_db"]) == pytest.approx(60, abs=0.2)
+    # The deck that ran names the project root in place of $ROOT
+    deck = (tmp_path / "loop.sp").read_text()
+    assert "$ROOT" not in deck and f"* root {ROOT}" in deck
 
 
 def test_script_fails_without_the_net(tmp_path):
