@@ -11,7 +11,8 @@ vd2 d2 0 0
 vd3 d3 0 0
 vd4 d4 0 0
 vd5 d5 0 0
-xdac vdd 0 sum_p sum_n idac d0 d1 d2 d3 d4 d5 ciia_dac
+vhold hold 0 {vsup}
+xdac vdd 0 sum_p sum_n idac d0 d1 d2 d3 d4 d5 hold ciia_dac
 
 .control
 op
@@ -70,6 +71,14 @@ let dnl_lsb = vecmax(dnl)
 let idd_ua = vecmax(isup) * 1e6
 let cm_na = vecmax(abs(ip + in)) * 1e9
 let mid_na = (idiff[31] + idiff[32]) / 2 * 1e9
+* Half step while the search runs, at the last code
+setplot const
+let half_na = 0
+alter vhold dc = 0
+op
+let const.half_na = ((i(vsp) - i(vsn)) / 2 - const.idiff[63]) * 1e9
+setplot const
+echo "half_na = $&half_na"
 echo "span_ua = $&span_ua"
 echo "step_na = $&step_na"
 echo "dnl_lsb = $&dnl_lsb"

@@ -19,7 +19,7 @@ vt0 t0 0 0
 
 * Amplifier, sensor and loads
 xdut vdd 0 inp inn outp outn ibias en clk cmp pg en_i clk_i hold t0 t1 t2 t3 t4 t5 ciia_core
-xsensor inp inn idiff ciia_bridge icm={icm}
+xsensor inp inn idiff ciia_bridge icm={icm} cwire={cwire}
 vidiff idiff 0 0
 cload_p outp 0 2p
 cload_n outn 0 2p

@@ -19,7 +19,7 @@ vt0 t0 0 0
 
 * Amplifier, sensor and loads
 xdut vdd 0 inp inn outp outn ibias en clk cmp pg en_i clk_i hold t0 t1 t2 t3 t4 t5 ciia_core
-xsensor pin_p pin_n idiff ciia_bridge icm={icm}
+xsensor pin_p pin_n idiff ciia_bridge icm={icm} cwire={cwire}
 vsense_p pin_p inp 0
 vsense_n pin_n inn 0
 vidiff idiff 0 0

@@ -13,7 +13,7 @@ rclock clock clk 1k
 
 * Amplifier, sensor and loads
 xdut vdd 0 inp inn outp outn ibias en clk done ciia_amp
-xsensor pin_p pin_n idiff ciia_bridge icm={icm}
+xsensor pin_p pin_n idiff ciia_bridge icm={icm} cwire={cwire}
 vsense_p pin_p inp 0
 vsense_n pin_n inn 0
 vidiff idiff 0 pwl(0 0 1.022m 0 1.02202m 4.5 1.025m 4.5 1.02502m -4.5)
@@ -40,11 +40,16 @@ meas tran id_pos avg id from = 1.0245m to = 1.025m
 meas tran vod_neg avg vod from = 1.0275m to = 1.028m
 meas tran id_neg avg id from = 1.0275m to = 1.028m
 let rt = (vod_pos - vod_neg) / (id_pos - id_neg)
-let offset_na = abs(vod_zero / rt - id_zero) * 1e9
+* Offset is the held output at balance over the transimpedance. The pin current at
+* balance comes from the pins' voltage offset through the arms, which the trim has
+* already nulled, so it is printed apart and never subtracted.
+let offset_na = abs(vod_zero) / rt * 1e9
+let id_zero_na = id_zero * 1e9
 let rt_kohm = rt / 1e3
 echo "done_us = $&done_us"
 echo "vdd_done = $&vdd_done"
 echo "offset_na = $&offset_na"
+echo "id_zero_na = $&id_zero_na"
 echo "rt_kohm = $&rt_kohm"
 .endc
 .end

@@ -19,7 +19,7 @@ vt0 t0 0 0
 
 * Amplifier, sensor and loads
 xdut vdd 0 inp inn outp outn ibias en clk cmp pg en_i clk_i hold t0 t1 t2 t3 t4 t5 ciia_core
-xsensor pin_p pin_n idiff ciia_bridge icm={icm}
+xsensor pin_p pin_n idiff ciia_bridge icm={icm} cwire={cwire}
 vsense_p pin_p inp 0
 vsense_n pin_n inn 0
 vidiff idiff 0 0
@@ -51,10 +51,8 @@ foreach bit 5 4 3 2 1 0
 end
 echo "code = $&code"
 
-* Quiescent current of the common-gate stages and the input pins
-let iq_ua = 0.5e6 * (@m.xdut.xbuffer.xmn1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xbuffer.xmn2.msky130_fd_pr__nfet_01v8_lvt[id])
+* Input pins
 let vin_v = 0.5 * (v(inp) + v(inn))
-echo "iq_ua = $&iq_ua"
 echo "vin_v = $&vin_v"
 
 * Step the sensor to -4 and +4 uA at the pins. The arms share the signal with

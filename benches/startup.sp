@@ -14,7 +14,7 @@ rclock clock clk 1k
 
 * Amplifier, sensor and loads
 xdut vdd 0 inp inn outp outn ibias en clk done ciia_amp
-xsensor inp inn idiff ciia_bridge icm={icm}
+xsensor inp inn idiff ciia_bridge icm={icm} cwire={cwire}
 vidiff idiff 0 0
 cload_p outp 0 2p
 cload_n outn 0 2p
@@ -46,8 +46,9 @@ let t_last = t_last + (t_vin - t_last) * (t_vin gt t_last)
 let settle_enable_us = (t_last - 1u) * 1e6
 
 * Supply ramp, settled from the end of the ramp until the search moves the code
+* The half step of the DAC enters when hold falls, so settling is judged just before it
 meas tran t_search when v(xdut.hold) = $&half fall = 1 from = 17u
-let t_end = t_search + 0.4u
+let t_end = t_search - 0.05u
 meas tran ramp_vod_end find vod at = $&t_end
 meas tran ramp_vcm_end find vcm at = $&t_end
 meas tran ramp_vin_end find vin at = $&t_end

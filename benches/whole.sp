@@ -12,7 +12,7 @@ rclock clock clk 1k
 
 * Amplifier, sensor and loads
 xdut vdd 0 inp inn outp outn ibias en clk done ciia_amp
-xsensor pin_p pin_n idiff ciia_bridge icm={icm}
+xsensor pin_p pin_n idiff ciia_bridge icm={icm} cwire={cwire}
 vsense_p pin_p inp 0
 vsense_n pin_n inn 0
 * About 4.5 uA of imbalance gives near 4 uA at the pins, the rest flowing in the arms
@@ -42,7 +42,11 @@ meas tran vod_neg avg vod from = 27.5u to = 28u
 meas tran id_neg avg id from = 27.5u to = 28u
 meas tran idd_avg avg supply_current from = 21u to = 22u
 let rt = (vod_pos - vod_neg) / (id_pos - id_neg)
-let offset_na = abs(vod_zero / rt - id_zero) * 1e9
+* Offset is the held output at balance over the transimpedance. The pin current at
+* balance comes from the pins' voltage offset through the arms, which the trim has
+* already nulled, so it is printed apart and never subtracted.
+let offset_na = abs(vod_zero) / rt * 1e9
+let id_zero_na = id_zero * 1e9
 let rt_kohm = rt / 1e3
 let power_uw = idd_avg * v(vdd)[0] * 1e6
 let id_pos_ua = id_pos * 1e6
@@ -51,6 +55,7 @@ echo "id_pos_ua = $&id_pos_ua"
 echo "id_neg_ua = $&id_neg_ua"
 echo "cal_us = $&cal_us"
 echo "offset_na = $&offset_na"
+echo "id_zero_na = $&id_zero_na"
 echo "rt_kohm = $&rt_kohm"
 echo "power_uw = $&power_uw"
 .endc

@@ -17,7 +17,7 @@ xpg_buf pg_a vss vss vdd vdd pg sky130_fd_sc_hd__buf_2
 * Signal path
 xbuffer vdd vss inp inn sum_p sum_n ib_buf ciia_buffer
 xtia vdd vss sum_p sum_n outp outn vcm itia ciia_tia
-xdac vdd vss sum_p sum_n idac d0 d1 d2 d3 d4 d5 ciia_dac
+xdac vdd vss sum_p sum_n idac d0 d1 d2 d3 d4 d5 dhold ciia_dac
 
 * Trim switch drivers
 xdrive0 t0 vss vss vdd vdd d0 sky130_fd_sc_hd__buf_2
@@ -26,6 +26,7 @@ xdrive2 t2 vss vss vdd vdd d2 sky130_fd_sc_hd__buf_2
 xdrive3 t3 vss vss vdd vdd d3 sky130_fd_sc_hd__buf_2
 xdrive4 t4 vss vss vdd vdd d4 sky130_fd_sc_hd__buf_2
 xdrive5 t5 vss vss vdd vdd d5 sky130_fd_sc_hd__buf_2
+xdrive_hold hold vss vss vdd vdd dhold sky130_fd_sc_hd__buf_2
 
 * Comparator and its strobe
 xstrobe clk_i hold vss vss vdd vdd strobe sky130_fd_sc_hd__nor2_1

@@ -114,7 +114,7 @@ C {lab_pin.sym} 720 770 0 1 {name=l45 lab=rsense}
 C {lab_pin.sym} 680 800 0 0 {name=l46 lab=ng}
 C {lab_pin.sym} 720 830 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 720 800 0 1 {name=l48 lab=vss}
-T {1 uA beats the weak pull-up once the reference flows} 790 790 0 0 0.2 0.2 {}
+T {1 uA against 0.5 uA of MPREFOK and the leak} 790 790 0 0 0.2 0.2 {}
 T {Pmos outputs} 1400 -60 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 0 0 0 {name=MPB L=4 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -143,19 +143,91 @@ C {lab_pin.sym} 1380 320 0 0 {name=l58 lab=pb}
 C {lab_pin.sym} 1420 350 0 1 {name=l59 lab=cmp}
 C {lab_pin.sym} 1420 320 0 1 {name=l60 lab=vdd}
 T {0.7 uA threshold, 70 % of the monitor current} 1490 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 480 0 0 {name=MPWEAK L=20 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 480 0 0 {name=MPREFOK L=4 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1420 450 0 1 {name=l61 lab=vdd}
-C {lab_pin.sym} 1380 480 0 0 {name=l62 lab=vss}
-C {lab_pin.sym} 1420 510 0 1 {name=l63 lab=rsense}
-C {lab_pin.sym} 1420 480 0 1 {name=l64 lab=vdd}
-T {always-on pull-up, well under 1 uA} 1490 470 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1420 450 0 1 {name=l600 lab=vdd}
+C {lab_pin.sym} 1380 480 0 0 {name=l601 lab=pb}
+C {lab_pin.sym} 1420 510 0 1 {name=l602 lab=rsense}
+C {lab_pin.sym} 1420 480 0 1 {name=l603 lab=vdd}
+T {0.5 uA, half of MNREFOK from the same reference, so the ratio holds at every corner} 1490 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 640 0 0 {name=MPLEAK1 L=20 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1420 610 0 1 {name=l610 lab=vdd}
+C {lab_pin.sym} 1380 640 0 0 {name=l611 lab=vss}
+C {lab_pin.sym} 1420 670 0 1 {name=l612 lab=leak1}
+C {lab_pin.sym} 1420 640 0 1 {name=l613 lab=vdd}
+T {eight in series, 40 to 130 nA leak that holds rsense high without ibias} 1490 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 800 0 0 {name=MPLEAK2 L=20 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1420 770 0 1 {name=l614 lab=leak1}
+C {lab_pin.sym} 1380 800 0 0 {name=l615 lab=vss}
+C {lab_pin.sym} 1420 830 0 1 {name=l616 lab=leak2}
+C {lab_pin.sym} 1420 800 0 1 {name=l617 lab=vdd}
+T {eight in series, 40 to 130 nA leak that holds rsense high without ibias} 1490 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 960 0 0 {name=MPLEAK3 L=20 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1420 930 0 1 {name=l618 lab=leak2}
+C {lab_pin.sym} 1380 960 0 0 {name=l619 lab=vss}
+C {lab_pin.sym} 1420 990 0 1 {name=l620 lab=leak3}
+C {lab_pin.sym} 1420 960 0 1 {name=l621 lab=vdd}
+T {eight in series, 40 to 130 nA leak that holds rsense high without ibias} 1490 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1120 0 0 {name=MPLEAK4 L=20 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1420 1090 0 1 {name=l622 lab=leak3}
+C {lab_pin.sym} 1380 1120 0 0 {name=l623 lab=vss}
+C {lab_pin.sym} 1420 1150 0 1 {name=l624 lab=leak4}
+C {lab_pin.sym} 1420 1120 0 1 {name=l625 lab=vdd}
+T {eight in series, 40 to 130 nA leak that holds rsense high without ibias} 1490 1110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1280 0 0 {name=MPLEAK5 L=20 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1420 1250 0 1 {name=l626 lab=leak4}
+C {lab_pin.sym} 1380 1280 0 0 {name=l627 lab=vss}
+C {lab_pin.sym} 1420 1310 0 1 {name=l628 lab=leak5}
+C {lab_pin.sym} 1420 1280 0 1 {name=l629 lab=vdd}
+T {eight in series, 40 to 130 nA leak that holds rsense high without ibias} 1490 1270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1440 0 0 {name=MPLEAK6 L=20 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1420 1410 0 1 {name=l630 lab=leak5}
+C {lab_pin.sym} 1380 1440 0 0 {name=l631 lab=vss}
+C {lab_pin.sym} 1420 1470 0 1 {name=l632 lab=leak6}
+C {lab_pin.sym} 1420 1440 0 1 {name=l633 lab=vdd}
+T {eight in series, 40 to 130 nA leak that holds rsense high without ibias} 1490 1430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1600 0 0 {name=MPLEAK7 L=20 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1420 1570 0 1 {name=l634 lab=leak6}
+C {lab_pin.sym} 1380 1600 0 0 {name=l635 lab=vss}
+C {lab_pin.sym} 1420 1630 0 1 {name=l636 lab=leak7}
+C {lab_pin.sym} 1420 1600 0 1 {name=l637 lab=vdd}
+T {eight in series, 40 to 130 nA leak that holds rsense high without ibias} 1490 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1760 0 0 {name=MPLEAK8 L=20 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1420 1730 0 1 {name=l638 lab=leak7}
+C {lab_pin.sym} 1380 1760 0 0 {name=l639 lab=vss}
+C {lab_pin.sym} 1420 1790 0 1 {name=l640 lab=rsense}
+C {lab_pin.sym} 1420 1760 0 1 {name=l641 lab=vdd}
+T {eight in series, 40 to 130 nA leak that holds rsense high without ibias} 1490 1750 0 0 0.2 0.2 {}
 T {Supply detector and power-good} 2100 -180 0 0 0.3 0.3 {}
-T {The monitor current falls once MPMON runs out of headroom, at 1.40 to 1.58 V of vdd.
-The nfet stack runs a little above its zero-tempco current, so the trip rises slightly with
-temperature, as the headroom that the buffer needs does.} 2100 -120 0 0 0.2 0.2 {}
+T {The monitor current falls once MPMON runs out of headroom. The trip is taken from the
+tightest headroom path of the amplifier (the buffer tail and the common-gate stages at ss and
+-20 C), about 1.52 to 1.57 V at ss, 1.42 to 1.53 V at ff. It stays below 1.62 V at 85 C.} 2100 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 0 0 0 {name=MPMON L=4 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -179,17 +251,21 @@ C {lab_pin.sym} 2080 320 0 0 {name=l208 lab=vgood_b}
 C {lab_pin.sym} 2120 350 0 1 {name=l209 lab=mon_h}
 C {lab_pin.sym} 2120 320 0 1 {name=l210 lab=vdd}
 T {shorts RMONH once the supply is good} 2190 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2100 480 0 0 {name=RMONF0 L=160 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2100 480 0 0 {name=RMONF0 L=28 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 450 0 1 {name=l290 lab=mon_h}
 C {lab_pin.sym} 2100 510 0 1 {name=l291 lab=mon_f}
 C {lab_pin.sym} 2080 480 0 0 {name=l292 lab=vss}
-T {fixed margin, two 160 um segments} 2190 470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2400 480 0 0 {name=RMONF1 L=160 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2400 450 0 1 {name=l293 lab=mon_f}
-C {lab_pin.sym} 2400 510 0 1 {name=l294 lab=mon_z}
-C {lab_pin.sym} 2380 480 0 0 {name=l295 lab=vss}
-T {fixed margin, two 160 um segments} 2490 470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 640 0 0 {name=MNZ1 L=8 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {28 um, a small fixed margin, kept short because it follows the resistor corner} 2190 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 480 0 0 {name=MNDI L=4 W=32 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2420 450 0 1 {name=l293 lab=mon_f}
+C {lab_pin.sym} 2380 480 0 0 {name=l294 lab=mon_f}
+C {lab_pin.sym} 2420 510 0 1 {name=l295 lab=mon_z}
+C {lab_pin.sym} 2420 480 0 1 {name=l296 lab=vss}
+T {lvt diode in weak inversion, 8 fingers of 4/4 at 1 uA. Its Vgs falls with temperature as the thresholds of the lvt paths do, and it has no resistor corner.} 2490 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 640 0 0 {name=MNZ1 L=8 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -197,8 +273,8 @@ C {lab_pin.sym} 2120 610 0 1 {name=l214 lab=mon_z}
 C {lab_pin.sym} 2080 640 0 0 {name=l215 lab=mon_z}
 C {lab_pin.sym} 2120 670 0 1 {name=l216 lab=mon_z1}
 C {lab_pin.sym} 2120 640 0 1 {name=l217 lab=vss}
-T {four in series, a little above their zero-tempco current} 2190 630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 800 0 0 {name=MNZ2 L=8 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {four in series, W 3 at 1 uA: low density, so with MNDI the trip tracks the lvt paths over temperature} 2190 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 800 0 0 {name=MNZ2 L=8 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -206,8 +282,8 @@ C {lab_pin.sym} 2120 770 0 1 {name=l218 lab=mon_z1}
 C {lab_pin.sym} 2080 800 0 0 {name=l219 lab=mon_z}
 C {lab_pin.sym} 2120 830 0 1 {name=l220 lab=mon_z2}
 C {lab_pin.sym} 2120 800 0 1 {name=l221 lab=vss}
-T {four in series, a little above their zero-tempco current} 2190 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 960 0 0 {name=MNZ3 L=8 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {four in series, W 3 at 1 uA: low density, so with MNDI the trip tracks the lvt paths over temperature} 2190 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 960 0 0 {name=MNZ3 L=8 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -215,8 +291,8 @@ C {lab_pin.sym} 2120 930 0 1 {name=l222 lab=mon_z2}
 C {lab_pin.sym} 2080 960 0 0 {name=l223 lab=mon_z}
 C {lab_pin.sym} 2120 990 0 1 {name=l224 lab=mon_z3}
 C {lab_pin.sym} 2120 960 0 1 {name=l225 lab=vss}
-T {four in series, a little above their zero-tempco current} 2190 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1120 0 0 {name=MNZ4 L=8 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {four in series, W 3 at 1 uA: low density, so with MNDI the trip tracks the lvt paths over temperature} 2190 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1120 0 0 {name=MNZ4 L=8 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -224,8 +300,8 @@ C {lab_pin.sym} 2120 1090 0 1 {name=l226 lab=mon_z3}
 C {lab_pin.sym} 2080 1120 0 0 {name=l227 lab=mon_z}
 C {lab_pin.sym} 2120 1150 0 1 {name=l228 lab=vss}
 C {lab_pin.sym} 2120 1120 0 1 {name=l229 lab=vss}
-T {four in series, a little above their zero-tempco current} 2190 1110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1280 0 0 {name=MNC1 L=8 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {four in series, W 3 at 1 uA: low density, so with MNDI the trip tracks the lvt paths over temperature} 2190 1110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1280 0 0 {name=MNC1 L=8 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -233,8 +309,8 @@ C {lab_pin.sym} 2120 1250 0 1 {name=l230 lab=cmp}
 C {lab_pin.sym} 2080 1280 0 0 {name=l231 lab=mon_z}
 C {lab_pin.sym} 2120 1310 0 1 {name=l232 lab=mon_c1}
 C {lab_pin.sym} 2120 1280 0 1 {name=l233 lab=vss}
-T {copy of the monitor current into the comparator} 2190 1270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1440 0 0 {name=MNC2 L=8 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {copy of the monitor current into the comparator, sized as MNZ} 2190 1270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1440 0 0 {name=MNC2 L=8 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -242,8 +318,8 @@ C {lab_pin.sym} 2120 1410 0 1 {name=l234 lab=mon_c1}
 C {lab_pin.sym} 2080 1440 0 0 {name=l235 lab=mon_z}
 C {lab_pin.sym} 2120 1470 0 1 {name=l236 lab=mon_c2}
 C {lab_pin.sym} 2120 1440 0 1 {name=l237 lab=vss}
-T {copy of the monitor current into the comparator} 2190 1430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1600 0 0 {name=MNC3 L=8 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {copy of the monitor current into the comparator, sized as MNZ} 2190 1430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1600 0 0 {name=MNC3 L=8 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -251,8 +327,8 @@ C {lab_pin.sym} 2120 1570 0 1 {name=l238 lab=mon_c2}
 C {lab_pin.sym} 2080 1600 0 0 {name=l239 lab=mon_z}
 C {lab_pin.sym} 2120 1630 0 1 {name=l240 lab=mon_c3}
 C {lab_pin.sym} 2120 1600 0 1 {name=l241 lab=vss}
-T {copy of the monitor current into the comparator} 2190 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1760 0 0 {name=MNC4 L=8 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {copy of the monitor current into the comparator, sized as MNZ} 2190 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1760 0 0 {name=MNC4 L=8 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -260,7 +336,7 @@ C {lab_pin.sym} 2120 1730 0 1 {name=l242 lab=mon_c3}
 C {lab_pin.sym} 2080 1760 0 0 {name=l243 lab=mon_z}
 C {lab_pin.sym} 2120 1790 0 1 {name=l244 lab=vss}
 C {lab_pin.sym} 2120 1760 0 1 {name=l245 lab=vss}
-T {copy of the monitor current into the comparator} 2190 1750 0 0 0.2 0.2 {}
+T {copy of the monitor current into the comparator, sized as MNZ} 2190 1750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 1920 0 0 {name=MPCEN L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -147,21 +147,21 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 800 0 0 {name=CCN W=26.5 L=26.5 MF=1 mode
 C {lab_pin.sym} 1900 770 0 1 {name=l61 lab=miller_n}
 C {lab_pin.sym} 1900 830 0 1 {name=l62 lab=outn}
 T {matched to CCP} 1940 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2600 200 0 0 {name=RFP L=217.3 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2600 200 0 0 {name=RFP L=210.5 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 2600 170 0 1 {name=l63 lab=sum_p}
 C {lab_pin.sym} 2600 230 0 1 {name=l64 lab=outn}
 C {lab_pin.sym} 2580 200 0 0 {name=l65 lab=vss}
-T {Rf 103 kOhm, Rt = 2 Rf inside 160 to 240 kOhm at both resistor corners} 2640 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2600 400 0 0 {name=RFN L=217.3 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {Rf 99.6 kOhm, Rt centred on the geometric mean of its res and temperature extremes} 2640 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2600 400 0 0 {name=RFN L=210.5 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 2600 370 0 1 {name=l66 lab=sum_n}
 C {lab_pin.sym} 2600 430 0 1 {name=l67 lab=outp}
 C {lab_pin.sym} 2580 400 0 0 {name=l68 lab=vss}
 T {matched to RFP} 2640 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 600 0 0 {name=CFP W=18.7 L=18.7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 600 0 0 {name=CFP W=15 L=15 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2600 570 0 1 {name=l69 lab=sum_p}
 C {lab_pin.sym} 2600 630 0 1 {name=l70 lab=outn}
-T {Cf 0.7 pF, Rf Cf pole at 2.2 MHz, bottom plate on the output} 2640 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 800 0 0 {name=CFN W=18.7 L=18.7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {Cf 0.45 pF, Rf Cf pole near 3.5 MHz, so a 10 pF sensor still leaves 1.35 MHz} 2640 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 800 0 0 {name=CFN W=15 L=15 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2600 770 0 1 {name=l71 lab=sum_n}
 C {lab_pin.sym} 2600 830 0 1 {name=l72 lab=outp}
 T {matched to CFP} 2640 790 0 0 0.2 0.2 {}
