@@ -3,15 +3,19 @@
 ifndef PDK_ROOT
 $(error PDK_ROOT must point at the installed kits)
 endif
+SHELL := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := ciia_bias ciia_buffer ciia_tia ciia_dac ciia_comp
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlists rtl unit signoff test ramp-slow clean
+.PHONY: all netlists rtl layout layout-png unit signoff test ramp-slow crossings clean
 
-# Build, then run the whole-circuit bench at tt
-all: netlists rtl
-	signoff sim signoff/ciia.toml whole --corner tt
+CONFIGS := signoff/ciia.toml signoff/ciia_buffer.toml
+
+# Build, then run the whole-circuit bench at tt without mismatch
+all: netlists rtl layout
+	signoff sim signoff/ciia.toml whole --corner tt --samples 0
+	@cat build/signoff/ciia.sim.whole/spec/table.md
 
 # Netlist each leaf as a subcircuit
 netlists: $(NETLISTS)
@@ -28,21 +32,50 @@ build/rtl/ciia_cal.vvp: rtl/ciia_cal.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
 
+# Draw the buffer core in Magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/ciia_buffer.gds
+
+build/layout/ciia_buffer.gds: layout/ciia_buffer.tcl
+	@mkdir -p build/layout
+	rm -rf build/layout/cells $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ciia_buffer.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@grep '^layout:' build/layout/magic.log
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+# Picture of the drawn core for the documents
+layout-png: layout
+	klayout -zz -r layout/render.py
+
 # Test measurement code
 unit:
 	python3 -m pytest -q tests
 
-# Sign off every configuration
-signoff: netlists rtl
-	@for config in signoff/ciia.toml; do echo "signoff run $$config"; signoff run $$config || exit 1; done
+# Sign off every configuration, keeping each log for the verdicts
+signoff: netlists rtl layout
+	@mkdir -p build
+	@status=0; for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config 2>&1 | tee build/$$(basename $$config .toml).signoff.log; \
+	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	done; exit $$status
 
 test: netlists rtl unit signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+	@for config in $(CONFIGS); do echo "$$config: $$(tail -n 1 build/$$(basename $$config .toml).signoff.log)"; done
 
 # Run a 1 ms supply ramp with enable high, outside CI
-ramp-slow: netlists rtl
-	signoff sim signoff/ciia.toml ramp_slow --corner tt --at vdd=1.62
+# Pick the corner and the mismatch samples with CORNER=ss_cold SAMPLES=4
+CORNER ?= tt
+SAMPLES ?= 0
+ramp-slow: netlists rtl layout
+	signoff sim signoff/ciia.toml ramp_slow -j 1 --corner $(CORNER) --at vdd=1.62 --samples $(SAMPLES) --out build/ramp_slow/$(CORNER)
+
+# Run each block's shortest bench at the crossings of the ranges, outside CI
+crossings: netlists rtl layout
+	python3 benches/crossings.py --record doc/crossings.md
 
 clean:
 	rm -rf build

@@ -4,7 +4,11 @@ Design review findings
 The plan of the amplifier was reviewed before design work by reviewers who had no
 part in it, working from the requirements and the plan alone. A second reading of
 the plan and the specification added cases 10 to 12. A review of the first built circuit,
-by a reviewer who had no part in it, added cases 13 to 15. Each row gives the failing case,
+by a reviewer who had no part in it, added cases 13 to 15. A review of the first
+circuit at crossings beyond its corners, with other mismatch draws and with other
+source capacitances, added cases 16 to 24. A fresh review of the revised circuit,
+which ran it at skewed process corners at 1.62 V and both ends of the temperature
+range, added cases 25 to 28, which are still open. Each row gives the failing case,
 its severity, the fix, and the bench or run of this project that covers it. Where
 the covering part is not built yet, the row says so and the item stands in the
 pending list (``signoff/pending``).
@@ -93,8 +97,10 @@ pending list (``signoff/pending``).
      - When the core is drawn, its extracted netlist replaces the schematic in every
        bench of the configuration, the loop benches too, because they break the loop
        in whatever netlist the run supplies.
-     - Not built yet: the layout of the core is listed as pending, and so is the
-       judgement of these rows on the extracted core.
+     - Done: ``ciia.toml`` gives the buffer its layout, so every bench that holds the
+       buffer simulates the extracted core (capacitance only). At tt the extracted core
+       moved the level shifter's margin from 90.2 to 87.6 degrees and the separation
+       margin at 0 pF from 101.3 to 102.8 degrees (``signoff sim``, loop benches).
    * - 11
      - A slow supply ramp with en high lets power-good rise near 0.9 V, so the search
        runs and holds a code at a supply where the amplifier does not work.
@@ -114,9 +120,10 @@ pending list (``signoff/pending``).
        common-gate stages carry 0.04 uA. After a 1 ms ramp to 1.62 V the search ended
        at 1.05 V, and one of two mismatch samples held 292 nA of offset.
      - serious
-     - Power-good also waits for a supply detector (stacked long nfet_01v8 devices and a
-       current comparator, with hysteresis) that trips between 1.41 and 1.57 V at every
-       corner and crossing that was run.
+     - Power-good also waits for a supply detector (a low-density nfet stack, an lvt
+       diode and a current comparator, with hysteresis) that trips between 1.43 and
+       1.59 V at every corner from -20 to 85 C, above the supply where the tightest
+       headroom path of the amplifier leaves saturation.
      - Project row ``pg_supply_level`` (bench ``bias_ramp``, 1.4 to 1.6 V) at every
        corner; ``make ramp-slow`` at ff_hot on two samples (37 and 39 nA after the ramp, 292 and 124 nA before), recorded in the failure notes.
    * - 14
@@ -135,3 +142,124 @@ pending list (``signoff/pending``).
      - minor
      - The user guide gives the current that still flows.
      - Documentation (README, pins).
+   * - 16
+     - At ff, 1.98 V, -20 C power-good never rose: the weak pull-up of the
+       reference-good detector and its mirror both carried 1.05 uA, so the logic stayed
+       in reset and done never rose. The pull-up was nearly flat in temperature, so
+       ff_hot passed by about 2 %.
+     - serious
+     - The pull-up is now a 0.5 uA copy of the same reference (MPREFOK), with a leak of
+       eight long pfet_01v8 in series that holds power-good low without ibias.
+       Power-good now falls at 0.55 to 1.63 uA of ibias at every corner from -20 to
+       85 C, and stays high at 5 uA.
+     - Project rows ``pg_reference`` (bench ``bias_ramp``) and
+       ``calibration_temperature`` (bench ``whole``) at every corner and at -20, 27 and
+       85 C. Both gave no value on the old cell at ff_hot and -20 C.
+   * - 17
+     - The transimpedance reached 244.6 kOhm at ff, 1.98 V, 85 C with the resistors
+       high, and 167.2 kOhm at ss, 1.62 V, -20 C with the resistors low.
+     - serious
+     - The current gain was flat over the corners, so Rf alone was shortened to centre
+       Rt on the geometric mean of its extremes (99.6 kOhm, 162.0 to 236.9 kOhm).
+     - Locked corners ``ff_hot_res_high`` and ``ss_cold_res_low`` in the
+       ``transimpedance`` and ``function_corners`` rows.
+   * - 18
+     - The offset was printed as the held output over Rt minus the pin current at
+       balance. That current comes from the pins' voltage offset through the bridge
+       arms and is already nulled by the trim, so the figure read 117 nA where the
+       output was 70 nA off, and it would read low with equal signs.
+     - serious
+     - ``offset_na`` is the held output at balance over the transimpedance. The pin
+       current at balance is printed apart as ``id_zero_na``.
+     - ``offset`` and ``offset_corners`` rows (bench ``whole``).
+   * - 19
+     - The search left its residual on one side, between one step below zero and
+       zero, so the worst samples held about one whole 62.5 nA step.
+     - minor
+     - A half-size trim element feeds sum_n while the search runs and is dumped to vss
+       when the logic holds the code. Over 16 samples at ss_cold the held output went
+       from -14.8 to -0.45 mV to -8.05 to +7.33 mV, and the worst offset from 67.5 to
+       37.4 nA.
+     - ``offset`` and ``offset_corners`` rows; the ``dac`` bench prints the element's
+       size (``half_na``, -31.24 to -31.28 nA at the input).
+   * - 20
+     - Mismatch ran at tt only. With other draws the worst CMRR was 44.4 dB at
+       ss_cold, icm 10 uA.
+     - minor
+     - Mismatch rows at every corner.
+     - Project rows ``cmrr_corners`` and ``offset_corners``, 16 fixed-seed samples at
+       1.62 V at the four corners other than tt.
+   * - 21
+     - The separation loop was stable only through the testbench's 2 pF of sensor
+       wiring. At 0 pF it had 16.6 degrees and the level shifter's loop 17.2 degrees
+       (ss_cold, icm 30 uA), and the input common mode rang at 40 MHz.
+     - serious
+     - A lag network (about 60 kOhm in parallel with 1.7 pF) between the follower and
+       the sink gates, which acts on the common mode alone. The pin table gives 0 to
+       10 pF per input.
+     - Project rows ``pm_separation_source`` and ``pm_level_shifter_source`` at 0 and
+       10 pF and both icm, every corner (16.6 and 17.2 degrees on the old design).
+   * - 22
+     - Pin capacitance for stability costs bandwidth at ff_hot_res_high, where Rf·Cf is
+       largest: 1.23 MHz at 10 pF, below the 1.35 MHz that the search needs to settle.
+     - serious
+     - The lag network acts on the common mode alone, and Cf went from 0.7 to 0.45 pF.
+     - Project row ``bandwidth_source`` (at least 1.35 MHz) at 0 and 10 pF and both
+       icm; ``offset_source`` and ``calibration_time_source`` calibrate the whole
+       circuit at 0 and 10 pF.
+   * - 23
+     - The schematics had no wires: each device sat in one column with a net label on
+       every pin.
+     - minor
+     - ``ciia_buffer`` is redrawn as a circuit by its drawing script, with the same
+       netlist. The other four cells are still drawn as columns.
+     - The buffer's netlist was compared device by device before and after the
+       redraw, and LVS matches it against the drawn core. The other four cells are
+       listed in ``signoff/pending``.
+   * - 24
+     - With a 1 ms supply ramp and en high at tt or ff and -20 C, the supply detector
+       tripped near 1.4 V, where the DAC's pfet_01v8 reference units needed about
+       1.3 V of Vsg, so the trim units ran below nominal during the search.
+     - serious
+     - DAC units on pfet_01v8_lvt (Vsg at ss and -20 C from 1.21 to 0.90 V), a wider
+       cascode bias diode, and the supply detector's trip taken from the tightest
+       headroom path. At the trip every DAC path keeps at least 56 mV. At ff_hot and
+       85 C the buffer's Iq source MPQ is still 12 mV short of saturation at the trip.
+     - ``headroom`` bench run by hand at every corner; ``make ramp-slow`` recorded in
+       the failure notes (ss_cold with two samples of about 0.5 uA untrimmed offset,
+       tt, ff_hot and ff_hot_res_high; ss_cold_res_low was not run).
+   * - 25
+     - At fs, 1.62 V, -20 C the supply detector trips at 1.599 V without mismatch and
+       at 1.591 to 1.639 V over 16 samples. Three samples trip above 1.62 V, and five of
+       16 whole-circuit samples never finish calibration at 1.62 V (one holds 340 nA
+       untrimmed). The trip also follows ibias (1.529 V at 3.5 uA, 1.681 V at 6.5 uA),
+       and power-good falls again at 1.573 V, only about 50 mV below the lowest supply.
+     - serious
+     - Open. A lower trip conflicts with the headroom at ss and -20 C (case 24), so the
+       threshold must come from a reference that does not follow ibias, and the buffer's
+       headroom at fs must be mended first (case 26).
+     - Not covered in CI: fs is not among the locked corners. Listed in
+       ``signoff/pending`` (``crossing_fs_low_supply``).
+   * - 26
+     - At fs, 1.62 V and icm 30 uA the pins rise to 0.87 to 0.96 V and the Iq source MPQ
+       leaves saturation (it needs 1.74 V). The common-gate current falls to 1.8 to
+       2.5 uA, the bandwidth with 10 pF to 0.85 MHz at 85 C, and CMRR to 39.4 dB in one of
+       16 samples. The whole circuit still calibrates (14.25 us, 32 nA), but its 4.5 uA of
+       imbalance reaches the pins as only ±1.98 uA.
+     - serious
+     - Open. A smaller level shift (so that G and the pins sit lower) or more headroom
+       for MPQ, then the supply detector set above the corrected dropout at fs and sf.
+     - Not covered in CI. Listed in ``signoff/pending`` (``crossing_fs_low_supply``).
+   * - 27
+     - The headroom bench reads device values by their schematic names, so it stops on
+       the extracted buffer, where devices are renumbered.
+     - minor
+     - Run it with ``--schematic``. Its figures are schematic figures.
+     - The README gives the command.
+   * - 28
+     - The pins leave the stated range of 0.56 to 0.81 V at the skewed corners: 0.43 V at
+       sf, 1.62 V, -20 C, icm 10 uA, and 0.96 V at fs, 1.62 V, 85 C, icm 30 uA.
+     - minor
+     - The pin table now states 0.43 to 0.96 V over the process corners. Holding the pins
+       inside a narrower range comes with the fix of case 26.
+     - Figures from ``signoff sim`` of the rt bench at those crossings.

@@ -72,3 +72,203 @@ then the offset) and the bias cell's ramp bench.
    After the change, ``make ramp-slow`` at ff_hot on the same two mismatch samples
    ended the search at 1.47 and 1.45 V, and held 37 and 39 nA of offset (292 and
    124 nA before). The ramp was not run again at tt or ss_cold.
+
+Transimpedance above 240 kOhm with the resistors high and hot
+--------------------------------------------------------------
+
+With Rf at 103 kOhm, the rt bench read 244.6 kOhm at ff_hot_res_high (icm 10 uA) and
+167.2 kOhm at ss_cold_res_low (icm 30 uA). The current gain of the buffer and the TIA
+loop was found flat to 0.1 % over the corners (Rt over 2·Rf was 0.994 at tt, 0.994 at
+ff_hot_res_high and 0.994 at ss_cold_res_low), so the whole spread came from Rf itself,
+which moves by +19.6 % and -17.9 % from tt at those two corners. That leaves room only
+if Rt is centred on the geometric mean of its extremes. Rf is now 210.5 um long (99.6 kOhm
+at tt). The rt bench at every corner and icm of 10 and 30 uA then read 162.0 to
+236.9 kOhm, with 1.3 % of margin at each end (``signoff sim`` of the rt bench on the
+schematic, before the buffer was drawn).
+
+Separation loop unstable without sensor wiring
+----------------------------------------------
+
+The separation loop was stable only through the testbench's 2 pF of sensor wiring on
+each input. With 0 pF, loop_sep had 16.6 degrees and the level shifter's own loop
+17.2 degrees of phase margin (ss_cold, icm 30 uA), and the input common mode rang at
+40 MHz. The loop then crossed at 35 to 44 MHz, where kk lagged K by about 70 degrees,
+because the follower had its own compensation and 3.4 pF of sink gates to drive. A
+faster follower would have needed about 2.6 mS into 3.4 pF, far over the power budget,
+and a fixed pin capacitance of about 1.3 pF more per pin would have cost about 10 % of
+bandwidth at 10 pF. Both were worked out and not simulated.
+
+A lag network now sits between the follower output (kfvf) and the sink gates (kk): a
+resistor in parallel with a MIM capacitor, which against the sink gates divides the
+common-mode loop gain by three above about 1.5 MHz. It acts on the common mode alone.
+The values were tried with ideal elements at ss_cold:
+
+1. 240 kOhm with 1.7 pF gave 91.9 degrees at 10 pF and 66.1 degrees for the shifter at
+   0 pF, but the doublet near 0.13 MHz settles too slowly.
+2. 120 kOhm with 1 pF gave 69.5 and 76.9 degrees.
+3. 60 kOhm with 3 pF dropped the shifter to 53.3 degrees at 0 pF, because the
+   feed-forward loads the follower.
+4. 30 kOhm with 1.7 pF gave 68.1 and 68.2 degrees.
+5. 60 kOhm with 1.7 pF gave 72.6 and 67.0 degrees and was kept. With the kit's
+   res_high_po and MIM devices the worst over the five corners, both icm and 0, 2 and
+   10 pF were 69.1 degrees for loop_sep and 64.1 degrees for loop_fvf.
+
+Cf went from 0.7 to 0.45 pF to keep the bandwidth at 10 pF. At ff_hot_res_high it was
+1.23 MHz before and 1.56 MHz after, with loop_dm at 68.5 degrees or more. These figures
+come from ``signoff sim`` of the loop and ac benches on the schematics, before the
+buffer was drawn.
+4. The headroom bench (``benches/headroom.sp``) sweeps the supply up in the search
+   state and prints, for one device of each path, Vds less Vdsat at the supply where
+   power-good rises. With detector 3, the buffer's tail MPT was 24 mV short at ss_cold
+   and 81 mV short at ss_cold_res_low, where the fixed margin resistor of the detector
+   follows the resistor corner down (trip 1.46 and 1.39 V, while the buffer needs 1.49 V).
+   The detector was rebuilt from a low-density nfet stack (four W 3 L 8) and an lvt
+   diode (W 32 L 4) in weak inversion, with 28 um of res_high_po left. Its trip no
+   longer follows the resistor corner and falls with temperature. A trip that rises with
+   temperature, as the headroom does, was not found with MOS devices alone. The level is
+   bounded above by the ``pg_supply_level`` row at ss_cold (1.591 V against 1.6 V on the
+   ramp bench), so no margin can be added at the hot corners.
+
+   Margin of the tightest path at the detector's trip (DC sweep up, search state):
+
+   ============================  ======  ==========  ===============================
+   Corner and temperature        Trip V  Margin mV   Tightest path
+   ============================  ======  ==========  ===============================
+   ss_cold, -20 C                1.5725  38          CMFB tail of the TIA (MCTAIL)
+   ss_cold_res_low, -20 C        1.5625  33          CMFB tail
+   ss_cold, 85 C                 1.5125  17          CMFB tail
+   tt, -20 C                     1.5425  45          CMFB tail
+   tt, 27 C                      1.5125  35          CMFB tail
+   tt, 85 C                      1.4725  8           buffer Iq source (MPQ)
+   ff_hot, -20 C                 1.5175  54          CMFB tail
+   ff_hot_res_high, 27 C         1.4925  47          CMFB tail
+   ff_hot, 85 C                  1.4125  -12         buffer Iq source (MPQ)
+   ============================  ======  ==========  ===============================
+
+   The detector still trips 12 mV of Vds early for MPQ at ff_hot, and the search there
+   starts with the common-gate bias slightly short. The DAC paths keep 56 mV or more at
+   every trip.
+
+Power-good that never rose at ff and -20 C
+------------------------------------------
+
+The reference-good flag compared a 1 uA copy of ibias (MNREFOK) with a weak pull-up
+(pfet_01v8, W 0.5 L 20, gate on vss). The pull-up carries what its Vsg of vdd allows,
+1.06 uA at ff, 1.98 V and -20 C, so power-good never rose there and the logic stayed in
+reset. At ff and 27 C, power-good fell once ibias dropped to 4.85 uA.
+
+The pull-up is now half a copy of the same reference (MPREFOK, 0.5 uA from the pmos
+diode), so both sides follow ibias, with a leak of eight pfet_01v8 W 0.5 L 20 in series
+(40 to 130 nA) that holds the flag low without ibias. Power-good now falls at 0.55 to
+1.63 uA of ibias over every corner at -20, 27 and 85 C. The project row ``pg_reference``
+holds this between 0.25 and 3.5 uA, and ``calibration_temperature`` holds the whole
+circuit's calibration time at the three temperatures. Both failed on the old cell at
+ff_hot and -20 C, where neither run gave a value.
+
+Trim DAC reference out of headroom during the search
+----------------------------------------------------
+
+The DAC units were pfet_01v8 W 0.5 L 16 at 62.5 nA, with a Vsg of 1.2 V at -20 C. When
+the search ran on a slow ramp at 1.37 to 1.42 V (tt and ff at -20 C, found by calculation), the reference sink MNDAC in the bias
+cell had only 0.2 V and ran in triode, so the units carried 0.7 to 0.8 of their current
+and the held code over-corrected once the supply settled. The units are now
+pfet_01v8_lvt of the same size (Vsg 0.9 V at ss and -20 C). Their mismatch rises from
+1.4 to 2.1 % a unit.
+
+The cascode bias diode of the DAC (MPB1 and MPB2, W 0.42 L 16 in series) then ran in
+strong inversion with a Vsg of 1.41 V at ss_cold, which left the cascodes in triode below
+1.5 V. Both are W 1.2 now. At the detector's trip the reference sink keeps 0.51 V or more,
+the units 0.18 V and the cascodes 0.056 V or more.
+
+Residual of the search on one side
+----------------------------------
+
+The search keeps a trial bit whenever the output stays negative, so the held output lay
+between one step below zero and zero. At ss_cold over 16 samples, every held output was
+negative (-0.45 to -14.8 mV), and the worst offset was 67.5 nA. The DAC now adds one more
+62.5 nA unit into sum_n while hold is low, half a step at the input, and dumps it to
+vss once the code is held. Over 16 samples at ss_cold the held outputs lie between -8.0
+and +7.3 mV, and the worst offset is 37.4 nA (sample 12). At the five corners without
+mismatch the offset is 31 to 33 nA, because the codes 31 and 32 sit half a step either
+side of zero.
+
+Slow ramp record
+----------------
+
+Each run is ``make ramp-slow`` (``benches/ramp_slow.sp``, a 1 ms ramp to 1.62 V with en
+high, then the offset at 1.62 V). The last column is the same sample after an en step at
+1.62 V in the whole-circuit bench. Samples 9 and 6 were picked from the rt bench at
+ss_cold and 1.62 V, where they end at codes 22 and 24, so each carries about 0.5 uA of
+untrimmed offset. The sample runs were made as plain ngspice runs of the generated deck
+with the seed of that sample, because ``signoff sim`` runs samples from 1 upwards. The
+run at ss_cold_res_low was not made.
+
+==================  ===========  =========================  ===========  =============  ==============
+Design              Corner       Sample                     Supply at    Offset after   Offset after
+                                                            done (V)     the ramp (nA)  an en step (nA)
+==================  ===========  =========================  ===========  =============  ==============
+detector 3          ss_cold      none                       1.488        31.4           31.4
+detector 4          ss_cold      none                       1.595        31.4           31.4
+detector 4          ss_cold      9 (code 22)                1.601        15.4           15.4
+detector 4          ss_cold      6 (code 24)                1.594        7.8            7.8
+detector 4          tt           none                       1.536        32.0           32.0
+detector 4          ff_hot       none                       1.436        32.5           32.5
+detector 4          ff_hot_res_  none                       1.447        32.5           32.5
+                    high
+==================  ===========  =========================  ===========  =============  ==============
+
+Drawn core: tap distance, a short and margin lost to wiring
+-----------------------------------------------------------
+
+The first drawing of the buffer failed Magic's latch-up rules (LU.2 and LU.3, diffusion
+within 15 um of a tap) in groups with tall track channels. Rungs of the guard rings
+between rows alone left the middle of the PMOS cascode row 15.07 um from a tap. A
+tap strip on local interconnect under each row, which the metal1 stubs cross, made DRC
+clean.
+
+Once the lag network was added, LVS merged D and kfvf, because a metal2 wire from RZ
+crossed the kfvf trunk at the height of the level shifter's via. The compensation is now
+wired on metal4, and LVS matches.
+
+With the first floor plan (groups in schematic order, capacitors at the bottom), the
+level shifter's margin at ss_cold and icm 30 uA fell from 64.3 degrees on the schematic
+to 59.9 degrees extracted, and D carried 88 fF. The groups were reordered by the nets
+they share and the compensation placed beside the sinks, which took D to 45 fF and the
+margin to 60.2 degrees. With the lag network the margin is 87.6 degrees extracted
+against 90.2 on the schematic (``signoff sim`` of loop_fvf at ss_cold).
+
+Skewed process at the lowest supply (open)
+------------------------------------------
+
+A review run at fs and 1.62 V found two failures that the locked corners do not reach.
+At 85 C and icm 30 uA the pins rise to 0.96 V, and the buffer's Iq source MPQ, which
+needs 1.74 V there, leaves saturation. The common-gate stages then carry 1.8 to 2.5 uA
+instead of 6 uA, the bandwidth with 10 pF of wiring falls to 0.85 MHz, and one of 16
+mismatch samples has 39.4 dB of CMRR. At -20 C the supply detector trips at 1.599 V
+without mismatch and above 1.62 V in three of 16 samples, so five whole-circuit samples
+at 1.62 V never finish calibration. The two pull against each other, because the
+detector must trip above the buffer's dropout and below the lowest supply. No attempt
+has been made yet. The fix starts in the buffer (a smaller level shift, or more headroom
+for MPQ), after which the detector can take a threshold that does not follow ibias. The
+runs were ``signoff sim`` of the whole, buffer, ac, cmrr and headroom benches through a
+configuration that adds the fs and sf corners at 1.62 V.
+
+Offset figure that mixed in the pin current
+-------------------------------------------
+
+The whole-circuit bench printed the offset as the held output over Rt minus the pin
+current at balance. That current flows because the pins' voltage offset drives the
+bridge arms, and the trim has already nulled the output with it flowing, so subtracting
+it was wrong: with vod_zero at -15.5 mV and id_zero at +46 nA the figure read 117 nA,
+while the output was 70 nA off. The bench now prints ``offset_na`` as the held output at
+balance over Rt, and the pin current apart as ``id_zero_na``.
+
+Start-up settling read across the half step
+-------------------------------------------
+
+The startup bench judged the ramp case settled against the outputs at 0.4 us after hold
+fell. Once the half step entered at that same edge, the bench read the intended step as
+unsettled, and the ramp case missed its 6 us at every corner (6.29 to 7.29 us). The
+reference point is now 0.05 us before hold falls, which is earlier, so the settling
+window is shorter than before and the row is not eased. The row then read 2.65 to
+3.23 us over the five corners in the clean-clone run.

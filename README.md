@@ -29,10 +29,10 @@ and Icarus.
 | Pin | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| inp, inn | current in | sensor inputs, low impedance, held near 0.56 to 0.81 V |
+| inp, inn | current in | sensor inputs, low impedance, held near 0.56 to 0.81 V at the locked corners and 0.43 to 0.96 V at the skewed ones; 10 to 30 uA of common-mode current each, ±2 uA of signal; 0 to 10 pF of source capacitance each; bridge balanced from en rising until done |
 | outp, outn | voltage out | common mode vdd/2, ±0.4 V each, for 2 pF each |
 | ibias | current in | 5 uA from vdd |
-| en | logic in | high enables the bias and starts calibration; low powers down and resets the logic |
+| en | logic in | high enables the bias and starts calibration; low powers down and resets the logic; may be tied to vdd, because calibration then starts once the supply passes 1.43 to 1.59 V |
 | clk | logic in | 1 MHz calibration clock |
 | done | logic out | calibration finished and code held |
 
@@ -50,64 +50,131 @@ the loops to settle, and then tries one bit a cycle from the MSB. The comparator
 on each falling clock edge, and the logic takes its decision on the next rising edge. done
 rises about 13 us after en, and the comparator clock stops.
 
+While the search runs (hold low), the DAC adds one more 62.5 nA unit into sum_n, which
+is half a step at the input. It is switched out when the code is held, so the search
+decides half a step early and the held residual lies within half a step either side of
+zero.
+
 | Code | Net current into sum_p |
 |---|---|
-| c (0 to 63) | (c − 31.5) × 62.5 nA, the same at the input |
+| c (0 to 63), held | (c − 31.5) × 62.5 nA, the same at the input |
+| c, during the search | (c − 32) × 62.5 nA |
+
+Power-good needs both the reference and the supply. The reference is good while ibias
+pulls a 1 uA copy of itself harder than a 0.5 uA copy of the same reference and a small
+leak, so power-good falls below about 0.5 to 1.6 uA of ibias and stays low without it. The
+supply detector trips between 1.43 and 1.59 V on a slow ramp. It is set above the supply
+where the tightest headroom path of the amplifier (the CMFB tail of the TIA, the buffer's
+tail and its common-gate stages) leaves saturation, so the search never runs below it.
+`benches/headroom.sp` prints the margin of each path at the trip. It reads devices by their schematic names, so run it with `signoff sim signoff/ciia.toml headroom --schematic`.
 
 ## Results
 
-Every figure below comes from the schematic of the leaf cells, because no layout is drawn
-yet. They are the worst cases of the `signoff run` that `make test` makes, at the corners
-tt, ss_cold and ff_hot and, where a row is set so, at icm of 10 and 30 uA. CMRR and offset
-are the worst of 16 fixed-seed mismatch samples at tt and 1.62 V. The run writes its own
-table to `build/signoff/ciia/spec/table.md`.
+The buffer core is drawn, and every bench that holds it simulates its extracted netlist
+(capacitance only). The bias cell, TIA, DAC and comparator are still simulated from
+their schematics, with junction areas and estimated wire loads. So every figure below
+is marked "extracted core" and comes from the `signoff run` of `signoff/ciia.toml` that
+`make test` makes, on a clean clone, at the five corners tt, ss_cold, ff_hot,
+ff_hot_res_high and ss_cold_res_low and, where a row is set so, at icm of 10 and 30 uA,
+at 0 and 10 pF of sensor wiring and at -20, 27 and 85 C. CMRR and offset are the worst
+of 16 fixed-seed mismatch samples at 1.62 V, at tt in the locked rows and at the other
+four corners in the project's rows. The sensor model puts 2 pF of wiring on each input
+unless a row sets it. The run writes its own table to
+`build/signoff/ciia/spec/table.md`.
 
-| Row | Limit | Worst | Where | Bench |
+| Row | Limit | Worst, extracted core | Where | Bench |
 |---|---|---|---|---|
-| transimpedance (kOhm) | 160 to 240 | 224.3 (least 182.5) | ss_cold, icm 10 uA | rt |
-| bandwidth (MHz) | ≥ 1 | 1.72 | ss_cold, icm 30 uA | ac |
-| phase margin, differential (deg) | ≥ 55 | 69.6 | ff_hot | loop_dm |
+| transimpedance (kOhm) | 160 to 240 | 162.0 to 236.9 | ss_cold_res_low and ff_hot_res_high | rt |
+| bandwidth (MHz) | ≥ 1 | 2.39 | ff_hot_res_high, icm 10 uA | ac |
+| phase margin, differential (deg) | ≥ 55 | 68.4 | ff_hot | loop_dm |
 | phase margin, CMFB (deg) | ≥ 55 | 60.7 | ff_hot | loop_cmfb |
-| phase margin, separation (deg) | ≥ 55 | 66.7 | tt, icm 30 uA | loop_sep |
-| start-up (us) | ≤ 6 | 3.79 | ss_cold | startup |
-| CMRR at 100 kHz (dB) | ≥ 40 | 46.6 | tt, icm 10 uA, sample 12 | cmrr |
-| offset after calibration (nA) | ≤ 200 | 89.6 | tt, sample 10 | whole |
+| phase margin, separation (deg) | ≥ 55 | 82.5 | ff_hot, icm 10 uA | loop_sep |
+| start-up (us) | ≤ 6 | 3.23 | ss_cold | startup |
+| CMRR at 100 kHz, tt (dB) | ≥ 40 | 44.8 | icm 10 uA, sample 7 | cmrr |
+| offset after calibration, tt (nA) | ≤ 200 | 31.4 | sample 12 | whole |
 | calibration time (us) | ≤ 20 | 14.25 | every corner | whole |
-| power at tt, 1.8 V (uW) | ≤ 500 | 386 | tt | whole |
-| transimpedance, whole circuit (kOhm) | 160 to 240 | 223.4 (least 183.1) | ss_cold | whole |
-| input noise at 100 kHz (pA/√Hz), stretch | ≤ 5 | 4.93 | ss_cold | noise |
-| logic bench failures, unknown outputs | 0, 0 | 0, 0 | | logic |
-| model against transistors (%) | ≤ 3 | not built | | model |
-| route violations, setup and hold slack | 0, ≥ 0, ≥ 0 | not built | | flow |
+| power at tt, 1.8 V (uW) | ≤ 500 | 387 | tt | whole |
+| transimpedance, whole circuit (kOhm) | 160 to 240 | 162.0 to 236.9 (197.9 at tt) | ss_cold_res_low and ff_hot_res_high | whole |
+| input noise at 100 kHz (pA/√Hz), stretch | ≤ 5 | 4.94 | ss_cold_res_low | noise |
+| logic bench failures, unknown outputs | 0, 0 | 0, 0 |  | logic |
+| model against transistors (%) | ≤ 3 | not built |  | model |
+| route violations, setup and hold slack | 0, ≥ 0, ≥ 0 | not built |  | flow |
 
 The project adds rows of its own that cover findings of the design review.
 
-| Row | Limit | Worst | Where | Bench |
+| Row | Limit | Worst, extracted core | Where | Bench |
 |---|---|---|---|---|
-| trim span at the input (uA) | ≥ 3.6 | 3.937 | ss_cold | dac |
-| trim step at the input (nA) | 56.25 to 68.75 | 62.49 | ss_cold | dac |
-| common-gate quiescent current (uA) | 4 to 8 | 5.58 to 6.53 | every corner | rt |
-| level shifter loop phase margin (deg) | ≥ 55 | 64.3 | ss_cold, icm 30 uA | loop_fvf |
-| power-good supply level on a slow ramp (V) | 1.4 to 1.6 | 1.427 to 1.485 | every corner | bias_ramp |
+| CMRR at 100 kHz, other corners (dB) | ≥ 40 | 43.8 | ss_cold_res_low, icm 10 uA, sample 7 | cmrr |
+| offset after calibration, other corners (nA) | ≤ 200 | 44.6 | ss_cold_res_low, sample 5 | whole |
+| separation phase margin, 0 and 10 pF (deg) | ≥ 55 | 69.5 | ss_cold_res_low, 10 pF, icm 10 uA | loop_sep |
+| level shifter phase margin (deg) | ≥ 55 | 87.6 | ss_cold, icm 30 uA | loop_fvf |
+| level shifter phase margin, 0 and 10 pF (deg) | ≥ 55 | 66.8 | ss_cold, 0 pF, icm 30 uA | loop_fvf |
+| bandwidth, 0 and 10 pF (MHz) | ≥ 1.35 | 1.55 | ff_hot_res_high, 10 pF, icm 10 uA | ac |
+| offset after calibration, 0 and 10 pF (nA) | ≤ 200 | 33.1 | ff_hot_res_high, 0 pF | whole |
+| calibration time, 0 and 10 pF (us) | ≤ 20 | 14.25 | every corner | whole |
+| calibration time, -20 to 85 C (us) | ≤ 20 | 14.25 | every corner | whole |
 | calibration after a supply ramp with en high (us) | ≤ 20 | 13.25 | ss_cold | startup |
+| trim span at the input (uA) | ≥ 3.6 | 3.937 | ss_cold | dac |
+| trim step at the input (nA) | 56.25 to 68.75 | 62.49 to 62.56 | every corner | dac |
+| common-gate quiescent current (uA) | 4 to 8 | 5.71 to 6.59 | every corner | buffer |
+| power-good supply level on a slow ramp (V) | 1.4 to 1.6 | 1.426 to 1.591 | every corner | bias_ramp |
+| ibias at which power-good falls, -20 to 85 C (uA) | 0.25 to 3.5 | 0.55 to 1.63 | every corner | bias_ramp |
+| buffer core current gain at 100 kHz (A/A) | 1.8 to 2.2 | 1.982 to 1.990 | every corner | buffer_gain (`signoff/ciia_buffer.toml`) |
 
-The mismatch runs were also made once at the other corners with `signoff sim`, before the
-last changes of the bias cell and the level shifter. The worst were 43.9 dB of CMRR and
-159 nA of offset, both at ss_cold.
+The drawn core passes DRC in the kit's KLayout deck and in Magic, and LVS matches its
+schematic. Both configurations ran on a clean clone with an empty HOME through
+`.ci/run`: `signoff/ciia.toml` ended SIGNOFF OPEN with 29 of 33 rows met and the four
+model and flow rows pending, and `signoff/ciia_buffer.toml` ended SIGNOFF PASS. Every
+planted fault was caught.
+
+The noise row is a `.noise` estimate of the calibrated amplifier, because ngspice has no
+periodic noise analysis. The aim of 46 dB of CMRR in every sample is not reached (worst
+43.8 dB at ss_cold_res_low). Figures at crossings beyond the locked corners are in `doc/crossings.md`
+(`make crossings`). The skewed process corners at 1.62 V still fail (design review cases
+25 and 26, listed in `signoff/pending`).
+
+## Layout
+
+The buffer core is drawn by `layout/ciia_buffer.tcl`, a Magic script that places the
+kit's device generators and draws every wire itself. Each matched group sits in its own
+guard ring, tied to vss around NMOS and to its n-well's net around PMOS, with tap rungs
+between rows. The sinks form two rows of A B B A and B A A B (A is a unit of M3, B of M4)
+with a dummy at each end. The output and folding mirrors and their cascodes are mirrored
+about the centre of their rows, so every unit of a family shares one centroid. The pair
+M1, M2 and the replica MR1 share one n-well on K, and MN1, MNR and MN2 sit side by side
+in one orientation.
+
+Source and drain stubs run down on metal1 to metal2 tracks under each row, and gate
+stubs run up to tracks above it. Every net has one vertical metal3 trunk left of the
+groups, where the pins and the probed nets (K, kk, G, D, B, pd) are labelled. The
+compensation (RZ, CZ and the lag network RLAG, CLAG on kfvf) and the input capacitors sit
+left of the trunks, level with the sinks, in their own part of the script, and are wired
+on metal4.
+
+![Buffer core layout](doc/ciia_buffer_layout.png)
+
+`signoff/ciia_buffer.toml` holds the drawn core to DRC, LVS and one row of its own, the
+differential current gain into a virtual ground at 100 kHz (nominal 2, because each summing
+node carries the full differential current). `signoff/ciia.toml` simulates the extracted
+core, with capacitance only, in every bench that includes the buffer.
 
 ## Building and testing
 
-You need the SKY130 kit under `$PDK_ROOT`, xschem, ngspice with d_cosim, Icarus Verilog,
-Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool, which must be
-installed on the machine. Only a run whose last line reads SIGNOFF PASS is signed off.
+You need the SKY130 kit under `$PDK_ROOT`, xschem, Magic, KLayout, ngspice with d_cosim,
+Icarus Verilog, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool,
+which must be installed on the machine. Only a run whose last line reads SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list
 (`signoff/pending`).
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the leaf cells, compiles the logic and runs the whole-circuit bench at tt, printing its figures |
-| `make test` | what CI runs: builds everything, runs the unit tests, runs `signoff run signoff/ciia.toml` whole and prints `signoff/pending` |
-| `make ramp-slow` | a 1 ms supply ramp with en high on the whole circuit, outside CI |
+| `make` | netlists the leaf cells, compiles the logic, draws the buffer core and runs the whole-circuit bench at tt without mismatch, then prints its rows as a short table |
+| `make test` | what CI runs: builds everything, runs the unit tests, runs `signoff run` whole on `signoff/ciia.toml` and `signoff/ciia_buffer.toml`, prints `signoff/pending`, and ends with the verdict line of each configuration |
+| `make layout` | draws the buffer core into `build/layout/ciia_buffer.gds` |
+| `make layout-png` | renders `doc/ciia_buffer_layout.png` from that GDS |
+| `make ramp-slow CORNER=ss_cold SAMPLES=0` | a 1 ms supply ramp with en high on the whole circuit, outside CI (record in `doc/failures.rst`) |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI, recorded in `doc/crossings.md` |
+| `python3 xschem/draw_ciia_buffer.py` | redraws `xschem/ciia_buffer.sch` from its device table, which you change instead of the sheet |
 | `signoff sim signoff/ciia.toml BENCH --corner tt` | one bench at one corner, while designing |
 
 ## Documents
