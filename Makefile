@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := ciia_bias ciia_buffer ciia_tia ciia_dac ciia_comp
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlists rtl layout layout-png unit signoff test ramp-slow crossings clean
+.PHONY: all netlists rtl layout layout-png unit flow signoff test ramp-slow crossings clean
 
 CONFIGS := signoff/ciia.toml signoff/ciia_buffer.toml
 
@@ -51,6 +51,10 @@ layout-png: layout
 # Test measurement code
 unit:
 	python3 -m pytest -q tests
+
+# Take the calibration logic through the stock OpenROAD flow into build/flow
+flow:
+	python3 flow/run.py
 
 # Sign off every configuration, keeping each log for the verdicts
 signoff: netlists rtl layout

@@ -98,7 +98,7 @@ unless a row sets it. The run writes its own table to
 | input noise at 100 kHz (pA/√Hz), stretch | ≤ 5 | 4.94 | ss_cold_res_low | noise |
 | logic bench failures, unknown outputs | 0, 0 | 0, 0 |  | logic |
 | model against transistors (%) | ≤ 3 | not built |  | model |
-| route violations, setup and hold slack | 0, ≥ 0, ≥ 0 | not built |  | flow |
+| route violations, setup and hold slack (ns) | 0, ≥ 0, ≥ 0 | 0, 449.09, 0.109 (routed logic, see Logic flow) | setup at slow, hold at fast | flow |
 
 The project adds rows of its own that cover findings of the design review.
 
@@ -157,6 +157,33 @@ on metal4.
 differential current gain into a virtual ground at 100 kHz (nominal 2, because each summing
 node carries the full differential current). `signoff/ciia.toml` simulates the extracted
 core, with capacitance only, in every bench that includes the buffer.
+
+## Logic flow
+
+The calibration logic goes through the stock OpenROAD flow scripts in `$FLOW_HOME` on the
+sky130hd platform. `flow/run.py` runs the flow stage by stage in its own work folder
+(`build/flow`, or the run folder under signoff), then loads the final database and its
+extracted parasitics once for each corner and prints the detailed-route violations and the
+worst setup and hold slack. You start it with `make flow`, and signoff runs it as the
+bench `flow`. It needs OpenROAD, Yosys and KLayout besides the flow itself.
+
+The flow repairs, and the script times, the two library corners in the table below. The
+kit ships no library at 1.62 V or 1.98 V, so the slow corner is at 1.60 V and 100 C and
+the fast one is the nearest that the kit ships, at 1.95 V and -40 C. Every cell and net
+delay is derated by 5 % (0.95 early, 1.05 late). Note that both corners read the one
+parasitic extraction that the flow makes with the platform's rules, not a maximum and a
+minimum RC.
+
+| Corner | Library | Setup slack (ns) | Hold slack (ns) |
+|---|---|---|---|
+| slow | ss_100C_1v60 | 449.09 | 0.582 |
+| fast | ff_n40C_1v95 | 449.64 | 0.109 |
+
+These figures come from `signoff sim signoff/ciia.toml flow -j 1`, which also found no
+detailed-route violations. Setup slack is set by the comparator decision, which
+`flow/constraint.sdc` launches 50 ns after the falling clock edge that strobes the
+comparator. en and pg only reset the logic, and the release is synchronised by two
+flip-flops, so they are timed for recovery and not for removal.
 
 ## Building and testing
 
