@@ -312,11 +312,11 @@ set top_bias_pmos {
 # Sensing pair and replica in their own well on K
 set pair {
     pair {
-        {XDPA   sky130_fd_pr__pfet_01v8_lvt 2.5 2 1 K K K}
-        {XM1    sky130_fd_pr__pfet_01v8_lvt 2.5 2 4 K inp pd}
-        {XMR1   sky130_fd_pr__pfet_01v8_lvt 2.5 2 4 K B B}
-        {XM2    sky130_fd_pr__pfet_01v8_lvt 2.5 2 4 K inn pd}
-        {XDPB   sky130_fd_pr__pfet_01v8_lvt 2.5 2 1 K K K}
+        {XDPA   sky130_fd_pr__pfet_01v8_lvt 5 2 1 K K K}
+        {XM1    sky130_fd_pr__pfet_01v8_lvt 5 2 4 K inp pd}
+        {XMR1   sky130_fd_pr__pfet_01v8_lvt 5 2 4 K B B}
+        {XM2    sky130_fd_pr__pfet_01v8_lvt 5 2 4 K inn pd}
+        {XDPB   sky130_fd_pr__pfet_01v8_lvt 5 2 1 K K K}
     }
 }
 

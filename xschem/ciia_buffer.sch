@@ -599,11 +599,11 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 3300 540 0 1 {name=l8 lab=vb_ncas}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 400 0 0 {name=M1 L=2 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 400 0 0 {name=M1 L=2 W=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1150 400 0 0 {name=M2 L=2 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1150 400 0 0 {name=M2 L=2 W=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -611,7 +611,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 620 0 0 {name=MNPD L=4 W=5 nf=1 mult=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 400 0 0 {name=MR1 L=2 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 400 0 0 {name=MR1 L=2 W=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -718,7 +718,7 @@ T {MP1A to MP2C: 24/2 at 6 uA, low Vsg leaves MN1 its Vds} 1000 -1000 0 0 0.2 0.
 T {MP1AC to MP2CC: 24/1 cascodes} 1000 -975 0 0 0.2 0.2 {}
 T {MF1A to MF2B: 12/4 at 6 uA, long for matching} 2700 1010 0 0 0.2 0.2 {}
 T {MF1AC to MF2BC: 12/1 cascodes} 2700 1035 0 0 0.2 0.2 {}
-T {M1, M2, MR1: 10/2 at 5 uA, narrow so that} 860 240 0 0 0.2 0.2 {}
+T {M1, M2, MR1: 20/2 at 5 uA, narrow so that} 860 240 0 0 0.2 0.2 {}
 T {Vsg sets the pins low, wells on K} 860 265 0 0 0.2 0.2 {}
 T {MNPD: holds the pair drains near B,} 1140 700 0 0 0.2 0.2 {}
 T {so M1 and MR1 see one Vds} 1140 725 0 0 0.2 0.2 {}

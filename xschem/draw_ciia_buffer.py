@@ -41,10 +41,10 @@ DEVICES = {
     "MNPC": mos("nfet_01v8_lvt", 8, 4, 2),
     "MPCB": mos("pfet_01v8_lvt", 4, 1, 1),
     "MNCB": mos("nfet_01v8_lvt", 8, 1, 1),
-    "M1": mos("pfet_01v8_lvt", 2, 10, 1),
-    "M2": mos("pfet_01v8_lvt", 2, 10, 1),
+    "M1": mos("pfet_01v8_lvt", 2, 20, 1),
+    "M2": mos("pfet_01v8_lvt", 2, 20, 1),
     "MNPD": mos("nfet_01v8_lvt", 4, 5, 1),
-    "MR1": mos("pfet_01v8_lvt", 2, 10, 1),
+    "MR1": mos("pfet_01v8_lvt", 2, 20, 1),
     "MNR": mos("nfet_01v8_lvt", 1, 20, 1),
     "MN1": mos("nfet_01v8_lvt", 1, 20, 1),
     "MN2": mos("nfet_01v8_lvt", 1, 20, 1),
@@ -316,7 +316,7 @@ wire("K", w["B"], (1190, 400), (1190, 370), w["S"])
 wire("inn", w["G"], (1130, 100))
 wire("pd", w["D"], (1170, 480))
 wire("pd", (1020, 480), (1170, 480))
-note("M1, M2, MR1: 10/2 at 5 uA, narrow so that", 860, 240)
+note("M1, M2, MR1: 20/2 at 5 uA, narrow so that", 860, 240)
 note("Vsg sets the pins low, wells on K", 860, 265)
 w = place("MNPD", 1100, 620, {"D": "pd", "G": "pd", "S": "vss", "B": "vss"})
 wire("pd", (1120, 480), w["D"])
