@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := ciia_bias ciia_buffer ciia_tia ciia_dac ciia_comp
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlists rtl layout layout-png unit signoff test ramp-slow crossings clean
+.PHONY: all netlists rtl layout layout-png unit signoff test ramp-slow crossings datasheet clean
 
 CONFIGS := signoff/ciia.toml signoff/ciia_buffer.toml
 
@@ -76,6 +76,23 @@ ramp-slow: netlists rtl layout
 # Run each block's shortest bench at the crossings of the ranges, outside CI
 crossings: netlists rtl layout
 	python3 benches/crossings.py --record doc/crossings.md
+
+# Run the curve benches at each corner and plot the datasheet's curves, outside CI
+# Every corner runs at icm 20 uA and 2 pF of wiring, at its own temperature.
+DATASHEET_CORNERS := tt:27 ss_cold:-20 ff_hot:85 ff_hot_res_high:85 ss_cold_res_low:-20
+JOBS ?= 2
+datasheet: netlists rtl layout
+	@for entry in $(DATASHEET_CORNERS); do \
+	  corner=$${entry%%:*}; temp=$${entry#*:}; \
+	  for bench in rt ac cmrr noise whole; do \
+	    signoff sim signoff/ciia.toml $$bench -j $(JOBS) --corner $$corner --samples 0 \
+	      --at curves=1 --at icm=2e-5 --at cwire=2e-12 --at temp=$$temp \
+	      --out build/datasheet/$$bench-$$corner > build/datasheet.$$bench-$$corner.log 2>&1 \
+	      || { tail -5 build/datasheet.$$bench-$$corner.log; exit 1; }; \
+	    echo "datasheet: $$bench at $$corner"; \
+	  done; \
+	done
+	python3 doc/plots.py build/datasheet doc
 
 clean:
 	rm -rf build

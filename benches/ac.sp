@@ -19,14 +19,20 @@ vt0 t0 0 0
 
 * Amplifier, sensor and loads
 xdut vdd 0 inp inn outp outn ibias en clk cmp pg en_i clk_i hold t0 t1 t2 t3 t4 t5 ciia_core
-xsensor inp inn idiff ciia_bridge icm={icm} cwire={cwire}
+xsensor pin_p pin_n idiff ciia_bridge icm={icm} cwire={cwire}
+vsense_p pin_p inp 0
+vsense_n pin_n inn 0
 vidiff idiff 0 0
 cload_p outp 0 2p
 cload_n outn 0 2p
 
 * Differential drive of 1 A in all, so Vod reads in ohms
-iac_p 0 inp dc 0 ac 0.5
-iac_n inn 0 dc 0 ac 0.5
+iac_p 0 pin_p dc 0 ac 0.5
+iac_n pin_n 0 dc 0 ac 0.5
+
+* Datasheet curves, written only when the run sets curves=1
+.param curves=0
+.csparam curves={curves}
 
 .control
 ac dec 40 1k 100meg
@@ -37,5 +43,11 @@ let bw_mhz = bw_hz / 1e6
 let rt_ac_kohm = mag(v(outp)[0] - v(outn)[0]) / 1e3
 echo "rt_ac_kohm = $&rt_ac_kohm"
 echo "bw_mhz = $&bw_mhz"
+if curves > 0
+  let z = (v(outp) - v(outn)) / (i(vsense_p) - i(vsense_n))
+  let z_ohm = mag(z)
+  let phase_deg = cph(z) * 180 / pi
+  wrdata ac_curve.txt z_ohm phase_deg
+end
 .endc
 .end

@@ -30,6 +30,10 @@ iac_n inn 0 dc 0 ac 0.5u
 icm_p 0 inp dc 0 ac 0
 icm_n 0 inn dc 0 ac 0
 
+* Datasheet curves, written only when the run sets curves=1
+.param curves=0
+.csparam curves={curves}
+
 .control
 ac lin 1 100k 100k
 let gain_dm = mag(v(outp) - v(outn)) / 1u
@@ -43,5 +47,17 @@ let cmrr_db = db(ac1.gain_dm / gain_cm)
 let dm_kohm = ac1.gain_dm / 1e3
 echo "dm_kohm = $&dm_kohm"
 echo "cmrr_db = $&cmrr_db"
+if curves > 0
+  ac dec 10 1k 10meg
+  let cm_ohm = mag(v(outp) - v(outn)) / 1u
+  alter @icm_p[acmag] = 0
+  alter @icm_n[acmag] = 0
+  alter @iac_p[acmag] = 0.5u
+  alter @iac_n[acmag] = 0.5u
+  ac dec 10 1k 10meg
+  let dm_ohm = mag(v(outp) - v(outn)) / 1u
+  let cmrr_curve_db = db(dm_ohm / ac3.cm_ohm)
+  wrdata cmrr_curve.txt cmrr_curve_db dm_ohm
+end
 .endc
 .end

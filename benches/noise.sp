@@ -29,6 +29,10 @@ cload_n outn 0 2p
 * Noise input, referred as a differential current
 iac_p 0 inp dc 0 ac 1
 
+* Datasheet curves, written only when the run sets curves=1
+.param curves=0
+.csparam curves={curves}
+
 .control
 * Find the trim code as the logic does, one bit a step
 op
@@ -61,5 +65,13 @@ let in_pa = inoise_spectrum * 1e12
 let out_nv = onoise_spectrum * 1e9
 echo "out_nv = $&out_nv"
 echo "in_pa = $&in_pa"
+* One point a run, because a swept run makes an integrated plot current
+if curves > 0
+  set appendwrite
+  foreach freq 100 200 500 1k 2k 5k 10k 20k 50k 100k 200k 500k 1meg 2meg 5meg 10meg
+    noise v(outp, outn) iac_p lin 1 $freq $freq
+    wrdata noise_curve.txt inoise_spectrum
+  end
+end
 .endc
 .end

@@ -26,6 +26,10 @@ vidiff idiff 0 0
 cload_p outp 0 2p
 cload_n outn 0 2p
 
+* Datasheet curves, written only when the run sets curves=1
+.param curves=0
+.csparam curves={curves}
+
 .control
 * Find the trim code as the logic does, one bit a step
 op
@@ -68,5 +72,13 @@ let rt_kohm = (vod[2] - vod[0]) / (id[2] - id[0]) / 1e3
 let id_span_ua = 1e6 * (id[2] - id[0])
 echo "id_span_ua = $&id_span_ua"
 echo "rt_kohm = $&rt_kohm"
+if curves > 0
+  let step = $level / 8
+  set step = "$&step"
+  dc vidiff -$level $level $step
+  let vod = v(outp) - v(outn)
+  let id = i(vsense_p) - i(vsense_n)
+  wrdata rt_curve.txt id vod
+end
 .endc
 .end

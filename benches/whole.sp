@@ -21,6 +21,10 @@ cload_p outp 0 2p
 cload_n outn 0 2p
 cload_done done 0 5f
 
+* Datasheet curves, written only when the run sets curves=1
+.param curves=0
+.csparam curves={curves}
+
 .control
 tran 2n 28u
 let vod = v(outp) - v(outn)
@@ -58,5 +62,10 @@ echo "offset_na = $&offset_na"
 echo "id_zero_na = $&id_zero_na"
 echo "rt_kohm = $&rt_kohm"
 echo "power_uw = $&power_uw"
+if curves > 0
+  let code = 32 * (v(xdut.t5) gt half) + 16 * (v(xdut.t4) gt half) + 8 * (v(xdut.t3) gt half) + 4 * (v(xdut.t2) gt half) + 2 * (v(xdut.t1) gt half) + (v(xdut.t0) gt half)
+  let done_v = v(done)
+  wrdata whole_curve.txt vod code done_v id
+end
 .endc
 .end
