@@ -96,17 +96,17 @@ N 1720 -250 1740 -250 {lab=vss}
 N 1740 -250 1740 -200 {lab=vss}
 N 570 -750 570 -180 {lab=G}
 N 570 -180 980 -180 {lab=G}
-N 980 -180 1120 -180 {lab=G}
-N 1120 -180 1520 -180 {lab=G}
-N 1520 -180 1680 -180 {lab=G}
+N 980 -180 1520 -180 {lab=G}
+N 1520 -180 1540 -180 {lab=G}
+N 1540 -180 1680 -180 {lab=G}
 N 1520 -180 1520 440 {lab=G}
 N 1520 440 1520 470 {lab=G}
 N 1020 -780 1040 -780 {lab=vdd}
 N 1040 -810 1040 -780 {lab=vdd}
 N 1020 -810 1040 -810 {lab=vdd}
 N 1020 -900 1020 -810 {lab=vdd}
-N 1020 -750 1020 -710 {lab=x1a}
-N 1020 -710 1020 -670 {lab=x1a}
+N 1020 -750 1020 -700 {lab=x1a}
+N 1020 -700 1020 -670 {lab=x1a}
 N 1020 -640 1050 -640 {lab=vdd}
 N 1050 -900 1050 -640 {lab=vdd}
 N 980 -840 980 -780 {lab=d1}
@@ -115,8 +115,8 @@ N 1170 -780 1190 -780 {lab=vdd}
 N 1190 -810 1190 -780 {lab=vdd}
 N 1170 -810 1190 -810 {lab=vdd}
 N 1170 -900 1170 -810 {lab=vdd}
-N 1170 -750 1170 -710 {lab=x1b}
-N 1170 -710 1170 -670 {lab=x1b}
+N 1170 -750 1170 -700 {lab=x1b}
+N 1170 -700 1170 -670 {lab=x1b}
 N 1170 -640 1200 -640 {lab=vdd}
 N 1200 -900 1200 -640 {lab=vdd}
 N 1130 -840 1130 -780 {lab=d1}
@@ -125,8 +125,8 @@ N 1320 -780 1340 -780 {lab=vdd}
 N 1340 -810 1340 -780 {lab=vdd}
 N 1320 -810 1340 -810 {lab=vdd}
 N 1320 -900 1320 -810 {lab=vdd}
-N 1320 -750 1320 -710 {lab=x1c}
-N 1320 -710 1320 -670 {lab=x1c}
+N 1320 -750 1320 -700 {lab=x1c}
+N 1320 -700 1320 -670 {lab=x1c}
 N 1320 -640 1350 -640 {lab=vdd}
 N 1350 -900 1350 -640 {lab=vdd}
 N 1280 -840 1280 -780 {lab=d1}
@@ -136,15 +136,15 @@ N 1130 -840 1280 -840 {lab=d1}
 N 980 -580 1130 -580 {lab=vb_pcas}
 N 1130 -580 1280 -580 {lab=vb_pcas}
 N 960 -840 980 -840 {lab=d1}
-N 960 -840 960 -670 {lab=d1}
-N 960 -670 960 -500 {lab=d1}
+N 960 -840 960 -720 {lab=d1}
+N 960 -720 960 -500 {lab=d1}
 N 960 -500 1020 -500 {lab=d1}
 N 1720 -780 1740 -780 {lab=vdd}
 N 1740 -810 1740 -780 {lab=vdd}
 N 1720 -810 1740 -810 {lab=vdd}
 N 1720 -900 1720 -810 {lab=vdd}
-N 1720 -750 1720 -710 {lab=x2a}
-N 1720 -710 1720 -670 {lab=x2a}
+N 1720 -750 1720 -700 {lab=x2a}
+N 1720 -700 1720 -670 {lab=x2a}
 N 1720 -640 1750 -640 {lab=vdd}
 N 1750 -900 1750 -640 {lab=vdd}
 N 1680 -840 1680 -780 {lab=d2}
@@ -153,8 +153,8 @@ N 1870 -780 1890 -780 {lab=vdd}
 N 1890 -810 1890 -780 {lab=vdd}
 N 1870 -810 1890 -810 {lab=vdd}
 N 1870 -900 1870 -810 {lab=vdd}
-N 1870 -750 1870 -710 {lab=x2b}
-N 1870 -710 1870 -670 {lab=x2b}
+N 1870 -750 1870 -700 {lab=x2b}
+N 1870 -700 1870 -670 {lab=x2b}
 N 1870 -640 1900 -640 {lab=vdd}
 N 1900 -900 1900 -640 {lab=vdd}
 N 1830 -840 1830 -780 {lab=d2}
@@ -163,8 +163,8 @@ N 2020 -780 2040 -780 {lab=vdd}
 N 2040 -810 2040 -780 {lab=vdd}
 N 2020 -810 2040 -810 {lab=vdd}
 N 2020 -900 2020 -810 {lab=vdd}
-N 2020 -750 2020 -710 {lab=x2c}
-N 2020 -710 2020 -670 {lab=x2c}
+N 2020 -750 2020 -700 {lab=x2c}
+N 2020 -700 2020 -670 {lab=x2c}
 N 2020 -640 2050 -640 {lab=vdd}
 N 2050 -900 2050 -640 {lab=vdd}
 N 1980 -840 1980 -780 {lab=d2}
@@ -174,19 +174,18 @@ N 1830 -840 1980 -840 {lab=d2}
 N 1680 -580 1830 -580 {lab=vb_pcas}
 N 1830 -580 1980 -580 {lab=vb_pcas}
 N 1660 -840 1680 -840 {lab=d2}
-N 1660 -840 1660 -670 {lab=d2}
-N 1660 -670 1660 -500 {lab=d2}
+N 1660 -840 1660 -720 {lab=d2}
+N 1660 -720 1660 -500 {lab=d2}
 N 1660 -500 1720 -500 {lab=d2}
 N 1020 -610 1020 -500 {lab=d1}
 N 1020 -500 1020 -280 {lab=d1}
 N 1720 -610 1720 -500 {lab=d2}
 N 1720 -500 1720 -280 {lab=d2}
 N 1320 -610 1320 -470 {lab=f1}
-N 1320 -470 2050 -470 {lab=f1}
-N 2050 -470 2720 -470 {lab=f1}
+N 1320 -470 1490 -470 {lab=f1}
+N 1490 -470 2720 -470 {lab=f1}
 N 2020 -610 2020 -440 {lab=f2}
-N 2020 -440 2540 -440 {lab=f2}
-N 2540 -440 3070 -440 {lab=f2}
+N 2020 -440 3070 -440 {lab=f2}
 N 1170 -610 1170 -410 {lab=sum_n}
 N 1170 -410 3220 -410 {lab=sum_n}
 N 3220 -410 3750 -410 {lab=sum_n}
@@ -201,14 +200,14 @@ N 2870 800 2890 800 {lab=vss}
 N 2890 800 2890 830 {lab=vss}
 N 2870 830 2890 830 {lab=vss}
 N 2870 830 2870 1100 {lab=vss}
-N 2720 630 2720 700 {lab=z1a}
-N 2720 700 2720 770 {lab=z1a}
+N 2720 630 2720 730 {lab=z1a}
+N 2720 730 2720 770 {lab=z1a}
 N 2720 600 2750 600 {lab=vss}
 N 2750 600 2750 1100 {lab=vss}
 N 2680 540 2680 600 {lab=vb_ncas}
 N 2680 800 2680 860 {lab=f1}
-N 2870 630 2870 700 {lab=z1b}
-N 2870 700 2870 770 {lab=z1b}
+N 2870 630 2870 730 {lab=z1b}
+N 2870 730 2870 770 {lab=z1b}
 N 2870 600 2900 600 {lab=vss}
 N 2900 600 2900 1100 {lab=vss}
 N 2830 540 2830 600 {lab=vb_ncas}
@@ -229,14 +228,14 @@ N 3220 800 3240 800 {lab=vss}
 N 3240 800 3240 830 {lab=vss}
 N 3220 830 3240 830 {lab=vss}
 N 3220 830 3220 1100 {lab=vss}
-N 3070 630 3070 700 {lab=z2a}
-N 3070 700 3070 770 {lab=z2a}
+N 3070 630 3070 730 {lab=z2a}
+N 3070 730 3070 770 {lab=z2a}
 N 3070 600 3100 600 {lab=vss}
 N 3100 600 3100 1100 {lab=vss}
 N 3030 540 3030 600 {lab=vb_ncas}
 N 3030 800 3030 860 {lab=f2}
-N 3220 630 3220 700 {lab=z2b}
-N 3220 700 3220 770 {lab=z2b}
+N 3220 630 3220 730 {lab=z2b}
+N 3220 730 3220 770 {lab=z2b}
 N 3220 600 3250 600 {lab=vss}
 N 3250 600 3250 1100 {lab=vss}
 N 3180 540 3180 600 {lab=vb_ncas}
@@ -246,7 +245,8 @@ N 3030 860 3180 860 {lab=f2}
 N 3010 860 3030 860 {lab=f2}
 N 3010 500 3010 860 {lab=f2}
 N 3010 500 3070 500 {lab=f2}
-N 3070 -440 3070 500 {lab=f2}
+N 3070 -440 3070 440 {lab=f2}
+N 3070 440 3070 500 {lab=f2}
 N 3070 500 3070 570 {lab=f2}
 N 3220 -410 3220 570 {lab=sum_n}
 N 2830 540 3030 540 {lab=vb_ncas}
@@ -255,8 +255,8 @@ N 770 -750 770 300 {lab=K}
 N 770 300 1020 300 {lab=K}
 N 1020 300 1170 300 {lab=K}
 N 1170 300 1320 300 {lab=K}
-N 1320 300 1400 300 {lab=K}
-N 1400 300 2030 300 {lab=K}
+N 1320 300 1870 300 {lab=K}
+N 1870 300 2030 300 {lab=K}
 N 1020 300 1020 370 {lab=K}
 N 1020 400 1040 400 {lab=K}
 N 1040 370 1040 400 {lab=K}
@@ -269,9 +269,9 @@ N 1190 370 1190 400 {lab=K}
 N 1170 370 1190 370 {lab=K}
 N 1130 100 1130 400 {lab=inn}
 N 1170 430 1170 480 {lab=pd}
-N 1020 480 1090 480 {lab=pd}
-N 1090 480 1120 480 {lab=pd}
-N 1120 480 1170 480 {lab=pd}
+N 1020 480 1120 480 {lab=pd}
+N 1120 480 1150 480 {lab=pd}
+N 1150 480 1170 480 {lab=pd}
 N 1120 480 1120 560 {lab=pd}
 N 1120 560 1120 590 {lab=pd}
 N 1080 560 1080 620 {lab=pd}
@@ -287,8 +287,8 @@ N 1320 370 1340 370 {lab=K}
 N 1280 400 1280 460 {lab=B}
 N 1280 460 1320 460 {lab=B}
 N 1320 430 1320 460 {lab=B}
-N 1320 460 1320 540 {lab=B}
-N 1320 540 1320 660 {lab=B}
+N 1320 460 1320 630 {lab=B}
+N 1320 630 1320 660 {lab=B}
 N 1320 660 1520 660 {lab=B}
 N 1460 500 1480 500 {lab=G}
 N 1460 440 1460 500 {lab=G}
@@ -306,8 +306,8 @@ N 2030 300 2030 500 {lab=K}
 N 2070 500 2090 500 {lab=vss}
 N 2090 500 2090 550 {lab=vss}
 N 370 -750 370 200 {lab=D}
-N 370 200 1220 200 {lab=D}
-N 1220 200 2070 200 {lab=D}
+N 370 200 1850 200 {lab=D}
+N 1850 200 2070 200 {lab=D}
 N 2070 200 2070 420 {lab=D}
 N 2070 420 2070 470 {lab=D}
 N 2070 530 2070 640 {lab=kfvf}
@@ -325,8 +325,8 @@ N 2210 520 2230 520 {lab=vss}
 N 2250 550 2250 590 {lab=dz}
 N 2250 590 2250 630 {lab=dz}
 N 2250 690 2250 720 {lab=vss}
-N 1860 640 1960 640 {lab=kfvf}
-N 1960 640 2070 640 {lab=kfvf}
+N 1860 640 1930 640 {lab=kfvf}
+N 1930 640 2070 640 {lab=kfvf}
 N 1860 640 1860 820 {lab=kfvf}
 N 1680 820 1860 820 {lab=kfvf}
 N 1680 820 1680 850 {lab=kfvf}
@@ -341,8 +341,8 @@ N 280 980 380 980 {lab=kk}
 N 380 980 480 980 {lab=kk}
 N 480 980 580 980 {lab=kk}
 N 580 980 680 980 {lab=kk}
-N 680 980 920 980 {lab=kk}
-N 920 980 1680 980 {lab=kk}
+N 680 980 1620 980 {lab=kk}
+N 1620 980 1680 980 {lab=kk}
 N 1680 980 1860 980 {lab=kk}
 N -600 -900 370 -900 {lab=vdd}
 N 370 -900 570 -900 {lab=vdd}
@@ -404,8 +404,8 @@ N 340 1370 340 1400 {lab=vdd}
 N 320 1370 340 1370 {lab=vdd}
 N 320 1300 320 1370 {lab=vdd}
 N 280 1400 280 1470 {lab=ib_buf}
-N 320 1430 320 1510 {lab=nbc}
-N 320 1510 320 1560 {lab=nbc}
+N 320 1430 320 1530 {lab=nbc}
+N 320 1530 320 1560 {lab=nbc}
 N 320 1560 320 1590 {lab=nbc}
 N 280 1560 280 1620 {lab=nbc}
 N 280 1560 320 1560 {lab=nbc}
@@ -469,11 +469,8 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 -780 0 0 {name=MPT L=4 W=120 nf=15 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 270 -720 0 0 {name=l1 lab=ib_buf}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -400 400 0 0 {name=CINP model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
-C {lab_pin.sym} -400 430 0 1 {name=l2 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -140 400 0 0 {name=CINN model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
-C {lab_pin.sym} -140 430 0 1 {name=l3 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 900 0 0 {name=M3A L=8 W=9.4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -510,12 +507,10 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -250 0 0 {name=MN1 L=1 W=20 nf=1 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1040 -200 0 1 {name=l4 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 -250 0 0 {name=MN2 L=1 W=20 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1740 -200 0 1 {name=l5 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -780 0 0 {name=MP1A L=2 W=24 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -540,7 +535,6 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -640 0 0 {name=MP1CC L=1 W=24 nf=1 mult=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1280 -580 0 1 {name=l6 lab=vb_pcas}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -780 0 0 {name=MP2A L=2 W=24 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -565,7 +559,6 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -640 0 0 {name=MP2CC L=1 W=24 nf=1 mult=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1980 -580 0 1 {name=l7 lab=vb_pcas}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 600 0 0 {name=MF1AC L=1 W=12 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -598,7 +591,6 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 3200 800 0 0 {name=MF2B L=4 W=12 nf=1 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 3300 540 0 1 {name=l8 lab=vb_ncas}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 400 0 0 {name=M1 L=2 W=40 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -619,30 +611,22 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 500 0 0 {name=MNR L=1 W=20 nf=1 mult=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1540 550 0 1 {name=l9 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 750 0 0 {name=MNS L=8 W=22 nf=11 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1440 750 0 0 {name=l10 lab=nb}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2050 500 0 0 {name=MLA L=1 W=20 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2090 550 0 1 {name=l11 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2050 760 0 0 {name=MLB L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2250 520 0 0 {name=RZ L=23 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2210 520 0 0 {name=l12 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2250 660 0 0 {name=CZ model=cap_mim_m3_1 W=39 L=39 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2250 720 0 1 {name=l13 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1680 880 0 0 {name=RLAG L=64.6 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1640 880 0 0 {name=l14 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1860 880 0 0 {name=CLAG model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
-C {lab_pin.sym} -300 1300 0 0 {name=l15 lab=vdd}
-C {lab_pin.sym} -300 2000 0 0 {name=l16 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1400 0 0 {name=MPREF L=4 W=40 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -655,7 +639,6 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1620 0 0 {name=MNBC L=8 W=10 nf=5 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 340 1670 0 1 {name=l17 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1820 0 0 {name=MNB L=8 W=10 nf=5 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -668,7 +651,6 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 650 1820 0 0 {name=MNCB L=8 W=1 nf=1 mult=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 760 1660 0 1 {name=l18 lab=vb_ncas}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 950 1400 0 0 {name=MPCB L=4 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -677,32 +659,50 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 950 1820 0 0 {name=MNPC L=8 W=4 nf=2 mult=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 270 -720 0 0 {name=l1 lab=ib_buf}
+C {lab_pin.sym} -400 430 0 1 {name=l2 lab=vss}
+C {lab_pin.sym} -140 430 0 1 {name=l3 lab=vss}
+C {lab_pin.sym} 1040 -200 0 1 {name=l4 lab=vss}
+C {lab_pin.sym} 1740 -200 0 1 {name=l5 lab=vss}
+C {lab_pin.sym} 1280 -580 0 1 {name=l6 lab=vb_pcas}
+C {lab_pin.sym} 1980 -580 0 1 {name=l7 lab=vb_pcas}
+C {lab_pin.sym} 3300 540 0 1 {name=l8 lab=vb_ncas}
+C {lab_pin.sym} 1540 550 0 1 {name=l9 lab=vss}
+C {lab_pin.sym} 1440 750 0 0 {name=l10 lab=nb}
+C {lab_pin.sym} 2090 550 0 1 {name=l11 lab=vss}
+C {lab_pin.sym} 2210 520 0 0 {name=l12 lab=vss}
+C {lab_pin.sym} 2250 720 0 1 {name=l13 lab=vss}
+C {lab_pin.sym} 1640 880 0 0 {name=l14 lab=vss}
+C {lab_pin.sym} -300 1300 0 0 {name=l15 lab=vdd}
+C {lab_pin.sym} -300 2000 0 0 {name=l16 lab=vss}
+C {lab_pin.sym} 340 1670 0 1 {name=l17 lab=vss}
+C {lab_pin.sym} 760 1660 0 1 {name=l18 lab=vb_ncas}
 C {lab_pin.sym} 900 1820 0 0 {name=l19 lab=nb}
 C {lab_pin.sym} 1060 1620 0 1 {name=l20 lab=vb_pcas}
 C {lab_pin.sym} 160 1720 0 0 {name=l21 lab=nb}
-C {lab_wire.sym} 1320 540 0 0 {name=l22 sig_type=std_logic lab=B}
-C {lab_wire.sym} 1220 200 0 0 {name=l23 sig_type=std_logic lab=D}
-C {lab_wire.sym} 1120 -180 0 0 {name=l24 sig_type=std_logic lab=G}
-C {lab_wire.sym} 1400 300 0 0 {name=l25 sig_type=std_logic lab=K}
-C {lab_wire.sym} 960 -670 0 0 {name=l26 sig_type=std_logic lab=d1}
-C {lab_wire.sym} 1660 -670 0 0 {name=l27 sig_type=std_logic lab=d2}
+C {lab_wire.sym} 1320 630 0 0 {name=l22 sig_type=std_logic lab=B}
+C {lab_wire.sym} 1850 200 0 0 {name=l23 sig_type=std_logic lab=D}
+C {lab_wire.sym} 1540 -180 0 0 {name=l24 sig_type=std_logic lab=G}
+C {lab_wire.sym} 1870 300 0 0 {name=l25 sig_type=std_logic lab=K}
+C {lab_wire.sym} 960 -720 0 0 {name=l26 sig_type=std_logic lab=d1}
+C {lab_wire.sym} 1660 -720 0 0 {name=l27 sig_type=std_logic lab=d2}
 C {lab_wire.sym} 2250 590 0 0 {name=l28 sig_type=std_logic lab=dz}
-C {lab_wire.sym} 2050 -470 0 0 {name=l29 sig_type=std_logic lab=f1}
-C {lab_wire.sym} 2540 -440 0 0 {name=l30 sig_type=std_logic lab=f2}
-C {lab_wire.sym} 1960 640 0 0 {name=l31 sig_type=std_logic lab=kfvf}
-C {lab_wire.sym} 920 980 0 0 {name=l32 sig_type=std_logic lab=kk}
-C {lab_wire.sym} 320 1510 0 0 {name=l33 sig_type=std_logic lab=nbc}
-C {lab_wire.sym} 1090 480 0 0 {name=l34 sig_type=std_logic lab=pd}
-C {lab_wire.sym} 1020 -710 0 0 {name=l35 sig_type=std_logic lab=x1a}
-C {lab_wire.sym} 1170 -710 0 0 {name=l36 sig_type=std_logic lab=x1b}
-C {lab_wire.sym} 1320 -710 0 0 {name=l37 sig_type=std_logic lab=x1c}
-C {lab_wire.sym} 1720 -710 0 0 {name=l38 sig_type=std_logic lab=x2a}
-C {lab_wire.sym} 1870 -710 0 0 {name=l39 sig_type=std_logic lab=x2b}
-C {lab_wire.sym} 2020 -710 0 0 {name=l40 sig_type=std_logic lab=x2c}
-C {lab_wire.sym} 2720 700 0 0 {name=l41 sig_type=std_logic lab=z1a}
-C {lab_wire.sym} 2870 700 0 0 {name=l42 sig_type=std_logic lab=z1b}
-C {lab_wire.sym} 3070 700 0 0 {name=l43 sig_type=std_logic lab=z2a}
-C {lab_wire.sym} 3220 700 0 0 {name=l44 sig_type=std_logic lab=z2b}
+C {lab_wire.sym} 1490 -470 0 0 {name=l29 sig_type=std_logic lab=f1}
+C {lab_wire.sym} 3070 440 0 0 {name=l30 sig_type=std_logic lab=f2}
+C {lab_wire.sym} 1930 640 0 0 {name=l31 sig_type=std_logic lab=kfvf}
+C {lab_wire.sym} 1620 980 0 0 {name=l32 sig_type=std_logic lab=kk}
+C {lab_wire.sym} 320 1530 0 0 {name=l33 sig_type=std_logic lab=nbc}
+C {lab_wire.sym} 1150 480 0 0 {name=l34 sig_type=std_logic lab=pd}
+C {lab_wire.sym} 1020 -700 0 0 {name=l35 sig_type=std_logic lab=x1a}
+C {lab_wire.sym} 1170 -700 0 0 {name=l36 sig_type=std_logic lab=x1b}
+C {lab_wire.sym} 1320 -700 0 0 {name=l37 sig_type=std_logic lab=x1c}
+C {lab_wire.sym} 1720 -700 0 0 {name=l38 sig_type=std_logic lab=x2a}
+C {lab_wire.sym} 1870 -700 0 0 {name=l39 sig_type=std_logic lab=x2b}
+C {lab_wire.sym} 2020 -700 0 0 {name=l40 sig_type=std_logic lab=x2c}
+C {lab_wire.sym} 2720 730 0 0 {name=l41 sig_type=std_logic lab=z1a}
+C {lab_wire.sym} 2870 730 0 0 {name=l42 sig_type=std_logic lab=z1b}
+C {lab_wire.sym} 3070 730 0 0 {name=l43 sig_type=std_logic lab=z2a}
+C {lab_wire.sym} 3220 730 0 0 {name=l44 sig_type=std_logic lab=z2b}
 T {Common-mode separation buffer} -600 -1150 0 0 0.6 0.6 {}
 T {Drawn by draw_ciia_buffer.py beside this sheet. Change the script and run it again, not the sheet.} -600 -1080 0 0 0.25 0.25 {}
 T {MPL: 12 uA, the gm of MLA at this current sets the kk pole} -560 -850 0 0 0.2 0.2 {}

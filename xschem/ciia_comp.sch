@@ -4,246 +4,395 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -400 -360 0 0 {name=p2 lab=vss}
-C {ipin.sym} -400 -320 0 0 {name=p3 lab=inp}
-C {ipin.sym} -400 -280 0 0 {name=p4 lab=inn}
-C {ipin.sym} -400 -240 0 0 {name=p5 lab=clk}
-C {opin.sym} -400 -200 0 0 {name=p6 lab=q}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M1 L=2 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+N -100 80 -80 80 {lab=vss}
+N -80 80 -80 130 {lab=vss}
+N 80 80 100 80 {lab=vss}
+N 80 80 80 130 {lab=vss}
+N -640 80 -140 80 {lab=inp}
+N -640 170 160 170 {lab=inn}
+N 160 80 160 170 {lab=inn}
+N 140 80 160 80 {lab=inn}
+N 0 240 20 240 {lab=vss}
+N 20 240 20 270 {lab=vss}
+N 0 270 20 270 {lab=vss}
+N 0 270 0 400 {lab=vss}
+N -100 110 -100 140 {lab=tail}
+N -100 140 0 140 {lab=tail}
+N 0 140 50 140 {lab=tail}
+N 50 140 100 140 {lab=tail}
+N 100 110 100 140 {lab=tail}
+N 0 140 0 210 {lab=tail}
+N -120 -200 -100 -200 {lab=vdd}
+N -120 -230 -120 -200 {lab=vdd}
+N -120 -230 -100 -230 {lab=vdd}
+N -100 -300 -100 -230 {lab=vdd}
+N 100 -200 120 -200 {lab=vdd}
+N 120 -230 120 -200 {lab=vdd}
+N 100 -230 120 -230 {lab=vdd}
+N 100 -300 100 -230 {lab=vdd}
+N -120 -60 -100 -60 {lab=vss}
+N -120 -60 -120 -10 {lab=vss}
+N -100 -170 -100 -110 {lab=outa}
+N -100 -110 -100 -90 {lab=outa}
+N -100 -30 -100 10 {lab=xp}
+N -100 10 -100 50 {lab=xp}
+N 100 -60 120 -60 {lab=vss}
+N 120 -60 120 -10 {lab=vss}
+N 100 -170 100 -130 {lab=outb}
+N 100 -130 100 -90 {lab=outb}
+N 100 -30 100 0 {lab=xn}
+N 100 0 100 10 {lab=xn}
+N 100 10 100 50 {lab=xn}
+N -60 -200 -60 -130 {lab=outb}
+N -60 -130 -60 -60 {lab=outb}
+N 60 -200 60 -110 {lab=outa}
+N 60 -110 60 -60 {lab=outa}
+N -60 -130 100 -130 {lab=outb}
+N -100 -110 60 -110 {lab=outa}
+N -260 -200 -240 -200 {lab=vdd}
+N -240 -230 -240 -200 {lab=vdd}
+N -260 -230 -240 -230 {lab=vdd}
+N -260 -300 -260 -230 {lab=vdd}
+N 240 -200 260 -200 {lab=vdd}
+N 240 -230 240 -200 {lab=vdd}
+N 240 -230 260 -230 {lab=vdd}
+N 260 -300 260 -230 {lab=vdd}
+N -380 -60 -360 -60 {lab=vdd}
+N -360 -90 -360 -60 {lab=vdd}
+N -380 -90 -360 -90 {lab=vdd}
+N -380 -300 -380 -90 {lab=vdd}
+N 360 -60 380 -60 {lab=vdd}
+N 360 -90 360 -60 {lab=vdd}
+N 360 -90 380 -90 {lab=vdd}
+N 380 -300 380 -90 {lab=vdd}
+N -260 -170 -100 -170 {lab=outa}
+N 100 -170 260 -170 {lab=outb}
+N -380 -30 -380 10 {lab=xp}
+N -380 10 -170 10 {lab=xp}
+N -170 10 -100 10 {lab=xp}
+N 380 -30 380 10 {lab=xn}
+N 100 10 380 10 {lab=xn}
+N -480 -200 -300 -200 {lab=clk}
+N -480 -200 -480 -60 {lab=clk}
+N -480 -60 -480 240 {lab=clk}
+N -480 240 -480 330 {lab=clk}
+N -480 330 480 330 {lab=clk}
+N 480 -200 480 -60 {lab=clk}
+N 480 -60 480 330 {lab=clk}
+N 300 -200 480 -200 {lab=clk}
+N -480 -60 -420 -60 {lab=clk}
+N 420 -60 480 -60 {lab=clk}
+N -480 240 -40 240 {lab=clk}
+N -640 330 -560 330 {lab=clk}
+N -560 330 -480 330 {lab=clk}
+N -560 390 -560 400 {lab=vss}
+N 60 -60 60 20 {lab=outa}
+N 60 20 580 20 {lab=outa}
+N 580 20 620 20 {lab=outa}
+N 620 -150 620 -10 {lab=outa}
+N 620 -10 620 20 {lab=outa}
+N 620 -150 740 -150 {lab=outa}
+N 260 -170 540 -170 {lab=outb}
+N 540 -170 540 -40 {lab=outb}
+N 540 -40 540 200 {lab=outb}
+N 540 200 620 200 {lab=outb}
+N 620 200 740 200 {lab=outb}
+N 580 20 580 50 {lab=outa}
+N 580 110 580 400 {lab=vss}
+N 620 200 620 230 {lab=outb}
+N 620 290 620 400 {lab=vss}
+N -640 -300 -380 -300 {lab=vdd}
+N -380 -300 -260 -300 {lab=vdd}
+N -260 -300 -100 -300 {lab=vdd}
+N -100 -300 100 -300 {lab=vdd}
+N 100 -300 260 -300 {lab=vdd}
+N 260 -300 380 -300 {lab=vdd}
+N 380 -300 780 -300 {lab=vdd}
+N 780 -300 930 -300 {lab=vdd}
+N 930 -300 1080 -300 {lab=vdd}
+N 1080 -300 1230 -300 {lab=vdd}
+N 1230 -300 1320 -300 {lab=vdd}
+N -640 400 -560 400 {lab=vss}
+N -560 400 0 400 {lab=vss}
+N 0 400 580 400 {lab=vss}
+N 580 400 620 400 {lab=vss}
+N 620 400 780 400 {lab=vss}
+N 780 400 930 400 {lab=vss}
+N 930 400 1230 400 {lab=vss}
+N 1230 400 1600 400 {lab=vss}
+N 720 0 780 0 {lab=vss}
+N 780 0 930 0 {lab=vss}
+N 930 0 1230 0 {lab=vss}
+N 1230 0 1320 0 {lab=vss}
+N 720 50 780 50 {lab=vdd}
+N 780 50 930 50 {lab=vdd}
+N 930 50 1080 50 {lab=vdd}
+N 1080 50 1230 50 {lab=vdd}
+N 1230 50 1320 50 {lab=vdd}
+N 780 -240 800 -240 {lab=vdd}
+N 800 -270 800 -240 {lab=vdd}
+N 780 -270 800 -270 {lab=vdd}
+N 780 -300 780 -270 {lab=vdd}
+N 780 -70 800 -70 {lab=vss}
+N 800 -70 800 -40 {lab=vss}
+N 780 -40 800 -40 {lab=vss}
+N 780 -40 780 0 {lab=vss}
+N 740 -240 740 -150 {lab=outa}
+N 740 -150 740 -70 {lab=outa}
+N 780 -210 780 -150 {lab=outa_n}
+N 780 -150 780 -100 {lab=outa_n}
+N 930 -240 950 -240 {lab=vdd}
+N 950 -270 950 -240 {lab=vdd}
+N 930 -270 950 -270 {lab=vdd}
+N 930 -300 930 -270 {lab=vdd}
+N 930 -70 950 -70 {lab=vss}
+N 950 -70 950 -40 {lab=vss}
+N 930 -40 950 -40 {lab=vss}
+N 930 -40 930 0 {lab=vss}
+N 890 -240 890 -150 {lab=outa_n}
+N 890 -150 890 -70 {lab=outa_n}
+N 930 -210 930 -150 {lab=seta}
+N 930 -150 930 -100 {lab=seta}
+N 780 -150 870 -150 {lab=outa_n}
+N 870 -150 890 -150 {lab=outa_n}
+N 1080 -240 1100 -240 {lab=vdd}
+N 1100 -270 1100 -240 {lab=vdd}
+N 1080 -270 1100 -270 {lab=vdd}
+N 1080 -300 1080 -270 {lab=vdd}
+N 1230 -240 1250 -240 {lab=vdd}
+N 1250 -270 1250 -240 {lab=vdd}
+N 1230 -270 1250 -270 {lab=vdd}
+N 1230 -300 1230 -270 {lab=vdd}
+N 1230 -70 1250 -70 {lab=vss}
+N 1250 -70 1250 -40 {lab=vss}
+N 1230 -40 1250 -40 {lab=vss}
+N 1230 -40 1230 0 {lab=vss}
+N 1230 -150 1250 -150 {lab=vss}
+N 1250 -150 1250 -100 {lab=vss}
+N 1080 -210 1230 -210 {lab=q}
+N 1230 -210 1230 -180 {lab=q}
+N 1230 -120 1230 -110 {lab=na}
+N 1230 -110 1230 -100 {lab=na}
+N 1190 -240 1190 -150 {lab=qb}
+N 1040 -240 1040 -150 {lab=seta}
+N 1040 -150 1040 -100 {lab=seta}
+N 1040 -100 1040 -70 {lab=seta}
+N 1040 -70 1190 -70 {lab=seta}
+N 930 -150 1040 -150 {lab=seta}
+N 780 110 800 110 {lab=vdd}
+N 800 80 800 110 {lab=vdd}
+N 780 80 800 80 {lab=vdd}
+N 780 50 780 80 {lab=vdd}
+N 780 330 800 330 {lab=vss}
+N 800 330 800 360 {lab=vss}
+N 780 360 800 360 {lab=vss}
+N 780 360 780 400 {lab=vss}
+N 740 110 740 200 {lab=outb}
+N 740 200 740 330 {lab=outb}
+N 780 140 780 200 {lab=outb_n}
+N 780 200 780 300 {lab=outb_n}
+N 930 110 950 110 {lab=vdd}
+N 950 80 950 110 {lab=vdd}
+N 930 80 950 80 {lab=vdd}
+N 930 50 930 80 {lab=vdd}
+N 930 330 950 330 {lab=vss}
+N 950 330 950 360 {lab=vss}
+N 930 360 950 360 {lab=vss}
+N 930 360 930 400 {lab=vss}
+N 890 110 890 200 {lab=outb_n}
+N 890 200 890 330 {lab=outb_n}
+N 930 140 930 200 {lab=setb}
+N 930 200 930 300 {lab=setb}
+N 780 200 870 200 {lab=outb_n}
+N 870 200 890 200 {lab=outb_n}
+N 1080 110 1100 110 {lab=vdd}
+N 1100 80 1100 110 {lab=vdd}
+N 1080 80 1100 80 {lab=vdd}
+N 1080 50 1080 80 {lab=vdd}
+N 1230 110 1250 110 {lab=vdd}
+N 1250 80 1250 110 {lab=vdd}
+N 1230 80 1250 80 {lab=vdd}
+N 1230 50 1230 80 {lab=vdd}
+N 1230 330 1250 330 {lab=vss}
+N 1250 330 1250 360 {lab=vss}
+N 1230 360 1250 360 {lab=vss}
+N 1230 360 1230 400 {lab=vss}
+N 1230 250 1250 250 {lab=vss}
+N 1250 250 1250 300 {lab=vss}
+N 1080 140 1230 140 {lab=qb}
+N 1230 140 1230 220 {lab=qb}
+N 1230 280 1230 290 {lab=nb}
+N 1230 290 1230 300 {lab=nb}
+N 1190 110 1190 250 {lab=q}
+N 1040 110 1040 200 {lab=setb}
+N 1040 200 1040 300 {lab=setb}
+N 1040 300 1040 330 {lab=setb}
+N 1040 330 1190 330 {lab=setb}
+N 930 200 1040 200 {lab=setb}
+N 1230 -210 1400 -210 {lab=q}
+N 1400 -210 1600 -210 {lab=q}
+N 1600 -210 1660 -210 {lab=q}
+N 1400 -210 1400 70 {lab=q}
+N 1190 70 1400 70 {lab=q}
+N 1190 70 1190 110 {lab=q}
+N 1230 140 1460 140 {lab=qb}
+N 1460 -280 1460 80 {lab=qb}
+N 1460 80 1460 140 {lab=qb}
+N 1190 -280 1460 -280 {lab=qb}
+N 1190 -280 1190 -240 {lab=qb}
+N 1600 -210 1600 -150 {lab=q}
+N 1600 -90 1600 400 {lab=vss}
+C {iopin.sym} -640 -300 0 1 {name=p1 lab=vdd}
+C {iopin.sym} -640 400 0 1 {name=p2 lab=vss}
+C {ipin.sym} -640 80 0 0 {name=p3 lab=inp}
+C {ipin.sym} -640 170 0 0 {name=p4 lab=inn}
+C {ipin.sym} -640 330 0 0 {name=p5 lab=clk}
+C {opin.sym} 1660 -210 0 0 {name=p6 lab=q}
+C {sky130_fd_pr/nfet_01v8.sym} -120 80 0 0 {name=M1 L=2 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 170 0 1 {name=l7 lab=xp}
-C {lab_pin.sym} -20 200 0 0 {name=l8 lab=inp}
-C {lab_pin.sym} 20 230 0 1 {name=l9 lab=tail}
-C {lab_pin.sym} 20 200 0 1 {name=l10 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=M2 L=2 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 120 80 0 1 {name=M2 L=2 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 320 170 0 1 {name=l11 lab=xn}
-C {lab_pin.sym} 280 200 0 0 {name=l12 lab=inn}
-C {lab_pin.sym} 320 230 0 1 {name=l13 lab=tail}
-C {lab_pin.sym} 320 200 0 1 {name=l14 lab=vss}
-T {M1/M2: W 8 L 2 (16 um2) gives 1.2 mV sigma of the pair with the kit 3.36 mV um, regular Vt for its lower mismatch} 40 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 150 320 0 0 {name=MT L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -20 240 0 0 {name=MT L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 170 290 0 1 {name=l15 lab=tail}
-C {lab_pin.sym} 130 320 0 0 {name=l16 lab=clk}
-C {lab_pin.sym} 170 350 0 1 {name=l17 lab=vss}
-C {lab_pin.sym} 170 320 0 1 {name=l18 lab=vss}
-T {MT: W 2 minimum L, fast tail switch, the pair sets the current} 190 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 80 0 0 {name=M3 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -80 -60 0 1 {name=M3 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 50 0 1 {name=l19 lab=outa}
-C {lab_pin.sym} -20 80 0 0 {name=l20 lab=outb}
-C {lab_pin.sym} 20 110 0 1 {name=l21 lab=xp}
-C {lab_pin.sym} 20 80 0 1 {name=l22 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 80 0 0 {name=M4 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 80 -60 0 0 {name=M4 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 320 50 0 1 {name=l23 lab=outb}
-C {lab_pin.sym} 280 80 0 0 {name=l24 lab=outa}
-C {lab_pin.sym} 320 110 0 1 {name=l25 lab=xn}
-C {lab_pin.sym} 320 80 0 1 {name=l26 lab=vss}
-T {M3/M4: W 2 L 0.5, cascode at first so their offset counts little} 40 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -40 0 0 {name=M5 L=0.5 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} -80 -200 0 1 {name=M5 L=0.5 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 -70 0 1 {name=l27 lab=vdd}
-C {lab_pin.sym} -20 -40 0 0 {name=l28 lab=outb}
-C {lab_pin.sym} 20 -10 0 1 {name=l29 lab=outa}
-C {lab_pin.sym} 20 -40 0 1 {name=l30 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -40 0 0 {name=M6 L=0.5 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 80 -200 0 0 {name=M6 L=0.5 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 320 -70 0 1 {name=l31 lab=vdd}
-C {lab_pin.sym} 280 -40 0 0 {name=l32 lab=outa}
-C {lab_pin.sym} 320 -10 0 1 {name=l33 lab=outb}
-C {lab_pin.sym} 320 -40 0 1 {name=l34 lab=vdd}
-T {M5/M6: W 2 L 0.5, 1 um2 each to hold their offset share under 1 mV} 40 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -40 0 0 {name=M7 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} -280 -200 0 0 {name=M7 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} -180 -70 0 1 {name=l35 lab=vdd}
-C {lab_pin.sym} -220 -40 0 0 {name=l36 lab=clk}
-C {lab_pin.sym} -180 -10 0 1 {name=l37 lab=outa}
-C {lab_pin.sym} -180 -40 0 1 {name=l38 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -40 0 0 {name=M8 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 280 -200 0 1 {name=M8 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 520 -70 0 1 {name=l39 lab=vdd}
-C {lab_pin.sym} 480 -40 0 0 {name=l40 lab=clk}
-C {lab_pin.sym} 520 -10 0 1 {name=l41 lab=outb}
-C {lab_pin.sym} 520 -40 0 1 {name=l42 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} -200 80 0 0 {name=M9 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} -400 -60 0 0 {name=M9 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} -180 50 0 1 {name=l43 lab=vdd}
-C {lab_pin.sym} -220 80 0 0 {name=l44 lab=clk}
-C {lab_pin.sym} -180 110 0 1 {name=l45 lab=xp}
-C {lab_pin.sym} -180 80 0 1 {name=l46 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 500 80 0 0 {name=M10 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 400 -60 0 1 {name=M10 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 520 50 0 1 {name=l47 lab=vdd}
-C {lab_pin.sym} 480 80 0 0 {name=l48 lab=clk}
-C {lab_pin.sym} 520 110 0 1 {name=l49 lab=xn}
-C {lab_pin.sym} 520 80 0 1 {name=l50 lab=vdd}
-T {M7 to M10: W 1 minimum L, reset in a few ns, xp and xn reset too so no decision is remembered} 540 120 0 0 0.2 0.2 {}
-T {Two inverters per side keep the NAND gates, whose input load follows the held state, off outa and outb. Driven directly, that load gave about 1 mV of state-dependent offset at ff_hot.} 800 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -250 0 0 {name=MIa1 L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 760 -240 0 0 {name=MIa1 L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 820 -280 0 1 {name=l51 lab=vdd}
-C {lab_pin.sym} 780 -250 0 0 {name=l52 lab=outa}
-C {lab_pin.sym} 820 -220 0 1 {name=l53 lab=outa_n}
-C {lab_pin.sym} 820 -250 0 1 {name=l54 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -150 0 0 {name=MIa2 L=0.35 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 760 -70 0 0 {name=MIa2 L=0.35 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 820 -180 0 1 {name=l55 lab=outa_n}
-C {lab_pin.sym} 780 -150 0 0 {name=l56 lab=outa}
-C {lab_pin.sym} 820 -120 0 1 {name=l57 lab=vss}
-C {lab_pin.sym} 820 -150 0 1 {name=l58 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 950 -250 0 0 {name=MIa3 L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 910 -240 0 0 {name=MIa3 L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 970 -280 0 1 {name=l59 lab=vdd}
-C {lab_pin.sym} 930 -250 0 0 {name=l60 lab=outa_n}
-C {lab_pin.sym} 970 -220 0 1 {name=l61 lab=seta}
-C {lab_pin.sym} 970 -250 0 1 {name=l62 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 950 -150 0 0 {name=MIa4 L=0.35 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 910 -70 0 0 {name=MIa4 L=0.35 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 970 -180 0 1 {name=l63 lab=seta}
-C {lab_pin.sym} 930 -150 0 0 {name=l64 lab=outa_n}
-C {lab_pin.sym} 970 -120 0 1 {name=l65 lab=vss}
-C {lab_pin.sym} 970 -150 0 1 {name=l66 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -250 0 0 {name=MIb1 L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 760 110 0 0 {name=MIb1 L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1220 -280 0 1 {name=l67 lab=vdd}
-C {lab_pin.sym} 1180 -250 0 0 {name=l68 lab=outb}
-C {lab_pin.sym} 1220 -220 0 1 {name=l69 lab=outb_n}
-C {lab_pin.sym} 1220 -250 0 1 {name=l70 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -150 0 0 {name=MIb2 L=0.35 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 760 330 0 0 {name=MIb2 L=0.35 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1220 -180 0 1 {name=l71 lab=outb_n}
-C {lab_pin.sym} 1180 -150 0 0 {name=l72 lab=outb}
-C {lab_pin.sym} 1220 -120 0 1 {name=l73 lab=vss}
-C {lab_pin.sym} 1220 -150 0 1 {name=l74 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1350 -250 0 0 {name=MIb3 L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 910 110 0 0 {name=MIb3 L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1370 -280 0 1 {name=l75 lab=vdd}
-C {lab_pin.sym} 1330 -250 0 0 {name=l76 lab=outb_n}
-C {lab_pin.sym} 1370 -220 0 1 {name=l77 lab=setb}
-C {lab_pin.sym} 1370 -250 0 1 {name=l78 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1350 -150 0 0 {name=MIb4 L=0.35 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 910 330 0 0 {name=MIb4 L=0.35 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1370 -180 0 1 {name=l79 lab=setb}
-C {lab_pin.sym} 1330 -150 0 0 {name=l80 lab=outb_n}
-C {lab_pin.sym} 1370 -120 0 1 {name=l81 lab=vss}
-C {lab_pin.sym} 1370 -150 0 1 {name=l82 lab=vss}
-T {MI: inverters W 0.42 L 0.35, small equal load, L 0.35 for low leakage at ff_hot} 800 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -40 0 0 {name=MA1 L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1060 -240 0 0 {name=MA1 L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 820 -70 0 1 {name=l83 lab=vdd}
-C {lab_pin.sym} 780 -40 0 0 {name=l84 lab=seta}
-C {lab_pin.sym} 820 -10 0 1 {name=l85 lab=q}
-C {lab_pin.sym} 820 -40 0 1 {name=l86 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 950 -40 0 0 {name=MA2 L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1210 -240 0 0 {name=MA2 L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 970 -70 0 1 {name=l87 lab=vdd}
-C {lab_pin.sym} 930 -40 0 0 {name=l88 lab=qb}
-C {lab_pin.sym} 970 -10 0 1 {name=l89 lab=q}
-C {lab_pin.sym} 970 -40 0 1 {name=l90 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 80 0 0 {name=MA3 L=0.35 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1210 -150 0 0 {name=MA3 L=0.35 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 820 50 0 1 {name=l91 lab=q}
-C {lab_pin.sym} 780 80 0 0 {name=l92 lab=qb}
-C {lab_pin.sym} 820 110 0 1 {name=l93 lab=na}
-C {lab_pin.sym} 820 80 0 1 {name=l94 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MA4 L=0.35 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1210 -70 0 0 {name=MA4 L=0.35 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 820 170 0 1 {name=l95 lab=na}
-C {lab_pin.sym} 780 200 0 0 {name=l96 lab=seta}
-C {lab_pin.sym} 820 230 0 1 {name=l97 lab=vss}
-C {lab_pin.sym} 820 200 0 1 {name=l98 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -40 0 0 {name=MB1 L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1060 110 0 0 {name=MB1 L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1220 -70 0 1 {name=l99 lab=vdd}
-C {lab_pin.sym} 1180 -40 0 0 {name=l100 lab=setb}
-C {lab_pin.sym} 1220 -10 0 1 {name=l101 lab=qb}
-C {lab_pin.sym} 1220 -40 0 1 {name=l102 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1350 -40 0 0 {name=MB2 L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1210 110 0 0 {name=MB2 L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1370 -70 0 1 {name=l103 lab=vdd}
-C {lab_pin.sym} 1330 -40 0 0 {name=l104 lab=q}
-C {lab_pin.sym} 1370 -10 0 1 {name=l105 lab=qb}
-C {lab_pin.sym} 1370 -40 0 1 {name=l106 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 80 0 0 {name=MB3 L=0.35 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1210 250 0 0 {name=MB3 L=0.35 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1220 50 0 1 {name=l107 lab=qb}
-C {lab_pin.sym} 1180 80 0 0 {name=l108 lab=q}
-C {lab_pin.sym} 1220 110 0 1 {name=l109 lab=nb}
-C {lab_pin.sym} 1220 80 0 1 {name=l110 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=MB4 L=0.35 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1210 330 0 0 {name=MB4 L=0.35 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1220 170 0 1 {name=l111 lab=nb}
-C {lab_pin.sym} 1180 200 0 0 {name=l112 lab=setb}
-C {lab_pin.sym} 1220 230 0 1 {name=l113 lab=vss}
-C {lab_pin.sym} 1220 200 0 1 {name=l114 lab=vss}
-T {MA/MB: NAND pair, all W 0.84 L 0.35, drives one buf_2 input. Minimum L leaked 75 nA through the off PMOS pair at ff_hot.} 840 250 0 0 0.2 0.2 {}
-C {capa.sym} 0 500 0 0 {name=Cwouta m=1 value=5f}
-C {lab_pin.sym} 0 470 0 1 {name=l115 lab=outa}
-C {lab_pin.sym} 0 530 0 1 {name=l116 lab=vss}
-C {capa.sym} 150 500 0 0 {name=Cwoutb m=1 value=5f}
-C {lab_pin.sym} 150 470 0 1 {name=l117 lab=outb}
-C {lab_pin.sym} 150 530 0 1 {name=l118 lab=vss}
-C {capa.sym} 300 500 0 0 {name=Cwclk m=1 value=10f}
-C {lab_pin.sym} 300 470 0 1 {name=l119 lab=clk}
-C {lab_pin.sym} 300 530 0 1 {name=l120 lab=vss}
-C {capa.sym} 450 500 0 0 {name=Cwq m=1 value=10f}
-C {lab_pin.sym} 450 470 0 1 {name=l121 lab=q}
-C {lab_pin.sym} 450 530 0 1 {name=l122 lab=vss}
-T {wire load estimate: latch nodes 5 fF each, clk and q 10 fF} 0 550 0 0 0.25 0.25 {}
+C {capa.sym} 580 80 0 0 {name=Cwouta m=1 value=5f}
+C {capa.sym} 620 260 0 0 {name=Cwoutb m=1 value=5f}
+C {capa.sym} -560 360 0 0 {name=Cwclk m=1 value=10f}
+C {capa.sym} 1600 -120 0 0 {name=Cwq m=1 value=10f}
+C {lab_pin.sym} -80 130 0 1 {name=l1 lab=vss}
+C {lab_pin.sym} 80 130 0 0 {name=l2 lab=vss}
+C {lab_pin.sym} -120 -10 0 0 {name=l3 lab=vss}
+C {lab_pin.sym} 120 -10 0 1 {name=l4 lab=vss}
+C {lab_pin.sym} 720 0 0 0 {name=l5 lab=vss}
+C {lab_pin.sym} 720 50 0 0 {name=l6 lab=vdd}
+C {lab_pin.sym} 1250 -100 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} 1250 300 0 1 {name=l8 lab=vss}
+C {lab_wire.sym} 1230 -110 0 0 {name=l9 sig_type=std_logic lab=na}
+C {lab_wire.sym} 1230 290 0 0 {name=l10 sig_type=std_logic lab=nb}
+C {lab_wire.sym} 620 -10 0 0 {name=l11 sig_type=std_logic lab=outa}
+C {lab_wire.sym} 870 -150 0 0 {name=l12 sig_type=std_logic lab=outa_n}
+C {lab_wire.sym} 540 -40 0 0 {name=l13 sig_type=std_logic lab=outb}
+C {lab_wire.sym} 870 200 0 0 {name=l14 sig_type=std_logic lab=outb_n}
+C {lab_wire.sym} 1460 80 0 0 {name=l15 sig_type=std_logic lab=qb}
+C {lab_wire.sym} 1040 -100 0 0 {name=l16 sig_type=std_logic lab=seta}
+C {lab_wire.sym} 1040 300 0 0 {name=l17 sig_type=std_logic lab=setb}
+C {lab_wire.sym} 50 140 0 0 {name=l18 sig_type=std_logic lab=tail}
+C {lab_wire.sym} 100 0 0 0 {name=l19 sig_type=std_logic lab=xn}
+C {lab_wire.sym} -170 10 0 0 {name=l20 sig_type=std_logic lab=xp}
+T {StrongARM comparator} -640 -560 0 0 0.6 0.6 {}
+T {Drawn by draw_ciia_comp.py beside this sheet. Change the script and run it again, not the sheet.} -640 -490 0 0 0.25 0.25 {}
+T {M1, M2: 8/2 (16 um2), 1.2 mV sigma of the pair} 180 60 0 0 0.2 0.2 {}
+T {with the kit 3.36 mV um, regular Vt for its lower mismatch} 180 85 0 0 0.2 0.2 {}
+T {MT: 2/0.15, fast tail switch, the pair sets the current} 40 290 0 0 0.2 0.2 {}
+T {M3, M4: 2/0.5, cascode at first so their offset counts little} -420 30 0 0 0.2 0.2 {}
+T {M5, M6: 2/0.5, 1 um2 each to hold their offset share under 1 mV} 130 -270 0 0 0.2 0.2 {}
+T {M7 to M10: 1/0.15, reset in a few ns, xp and xn} -640 -150 0 0 0.2 0.2 {}
+T {reset too so no decision is remembered} -640 -125 0 0 0.2 0.2 {}
+T {Cw: wire load estimates, latch nodes 5 fF, clk and q 10 fF} -640 460 0 0 0.2 0.2 {}
+T {Buffers and NAND latch} 720 -400 0 0 0.3 0.3 {}
+T {MIa1 to MIb4: inverters 0.42/0.35, small equal load, L 0.35 for low leakage at ff_hot} 720 -370 0 0 0.2 0.2 {}
+T {MA1 to MB4: NAND pair, 0.84/0.35, drives one buf_2 input.} 1280 470 0 0 0.2 0.2 {}
+T {Minimum L leaked 75 nA through the off PMOS pair at ff_hot.} 1280 495 0 0 0.2 0.2 {}
+T {Two inverters per side keep the NAND gates, whose input load follows the held state, off outa and outb.} 720 530 0 0 0.2 0.2 {}
+T {Driven directly, that load gave about 1 mV of state-dependent offset at ff_hot.} 720 555 0 0 0.2 0.2 {}

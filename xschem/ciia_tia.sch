@@ -4,255 +4,369 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -600 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -400 -560 0 0 {name=p2 lab=vss}
-C {ipin.sym} -400 -520 0 0 {name=p3 lab=sum_p}
-C {ipin.sym} -400 -480 0 0 {name=p4 lab=sum_n}
-C {opin.sym} -400 -440 0 0 {name=p5 lab=outp}
-C {opin.sym} -400 -400 0 0 {name=p6 lab=outn}
-C {ipin.sym} -400 -360 0 0 {name=p7 lab=vcm}
-C {ipin.sym} -400 -320 0 0 {name=p8 lab=itia}
-C {sky130_fd_pr/nfet_01v8.sym} -200 600 0 0 {name=MREF L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+N -400 -200 220 -200 {lab=vdd}
+N 220 -200 400 -200 {lab=vdd}
+N 400 -200 940 -200 {lab=vdd}
+N 940 -200 1240 -200 {lab=vdd}
+N 1240 -200 2220 -200 {lab=vdd}
+N 2220 -200 2400 -200 {lab=vdd}
+N 2400 -200 2500 -200 {lab=vdd}
+N -400 580 -180 580 {lab=vss}
+N -180 580 310 580 {lab=vss}
+N 310 580 520 580 {lab=vss}
+N 520 580 640 580 {lab=vss}
+N 640 580 940 580 {lab=vss}
+N 940 580 1240 580 {lab=vss}
+N 1240 580 2310 580 {lab=vss}
+N 2310 580 2500 580 {lab=vss}
+N -180 460 -160 460 {lab=vss}
+N -160 460 -160 490 {lab=vss}
+N -180 490 -160 490 {lab=vss}
+N -180 490 -180 580 {lab=vss}
+N -220 460 -220 540 {lab=itia}
+N -400 460 -220 460 {lab=itia}
+N -220 400 -220 460 {lab=itia}
+N -220 400 -180 400 {lab=itia}
+N -180 400 -180 430 {lab=itia}
+N -220 540 270 540 {lab=itia}
+N 270 540 480 540 {lab=itia}
+N 480 540 600 540 {lab=itia}
+N 600 540 900 540 {lab=itia}
+N 900 540 1200 540 {lab=itia}
+N 1200 540 2270 540 {lab=itia}
+N 220 100 240 100 {lab=vss}
+N 240 100 240 150 {lab=vss}
+N 380 100 400 100 {lab=vss}
+N 380 100 380 150 {lab=vss}
+N 200 -100 220 -100 {lab=vdd}
+N 200 -130 200 -100 {lab=vdd}
+N 200 -130 220 -130 {lab=vdd}
+N 220 -200 220 -130 {lab=vdd}
+N 400 -100 420 -100 {lab=vdd}
+N 420 -130 420 -100 {lab=vdd}
+N 400 -130 420 -130 {lab=vdd}
+N 400 -200 400 -130 {lab=vdd}
+N 220 -70 220 -40 {lab=stage1_p}
+N 220 -40 220 -20 {lab=stage1_p}
+N 220 -20 220 70 {lab=stage1_p}
+N 400 -70 400 20 {lab=stage1_n}
+N 400 20 400 70 {lab=stage1_n}
+N 260 -100 310 -100 {lab=cmfb}
+N 310 -100 360 -100 {lab=cmfb}
+N 310 460 330 460 {lab=vss}
+N 330 460 330 490 {lab=vss}
+N 310 490 330 490 {lab=vss}
+N 310 490 310 580 {lab=vss}
+N 270 460 270 540 {lab=itia}
+N 220 130 220 190 {lab=tail}
+N 220 190 310 190 {lab=tail}
+N 310 190 400 190 {lab=tail}
+N 400 130 400 190 {lab=tail}
+N 310 190 310 370 {lab=tail}
+N 310 370 310 430 {lab=tail}
+N -400 100 -300 100 {lab=sum_p}
+N -300 100 -250 100 {lab=sum_p}
+N -250 100 180 100 {lab=sum_p}
+N -400 250 -340 250 {lab=sum_n}
+N -340 250 0 250 {lab=sum_n}
+N 0 250 460 250 {lab=sum_n}
+N 460 100 460 250 {lab=sum_n}
+N 440 100 460 100 {lab=sum_n}
+N -250 100 -250 130 {lab=sum_p}
+N 0 250 0 280 {lab=sum_n}
+N 120 -40 220 -40 {lab=stage1_p}
+N 520 460 540 460 {lab=vss}
+N 540 460 540 490 {lab=vss}
+N 520 490 540 490 {lab=vss}
+N 520 490 520 580 {lab=vss}
+N 480 460 480 540 {lab=itia}
+N 640 460 660 460 {lab=vss}
+N 660 460 660 490 {lab=vss}
+N 640 490 660 490 {lab=vss}
+N 640 490 640 580 {lab=vss}
+N 600 460 600 540 {lab=itia}
+N 220 -20 300 -20 {lab=stage1_p}
+N 300 -20 520 -20 {lab=stage1_p}
+N 520 -20 700 -20 {lab=stage1_p}
+N 700 -20 900 -20 {lab=stage1_p}
+N 400 20 640 20 {lab=stage1_n}
+N 640 20 1000 20 {lab=stage1_n}
+N 1000 20 1100 20 {lab=stage1_n}
+N 1100 20 1200 20 {lab=stage1_n}
+N 520 -20 520 430 {lab=stage1_p}
+N 640 20 640 430 {lab=stage1_n}
+N 940 -100 960 -100 {lab=vdd}
+N 960 -130 960 -100 {lab=vdd}
+N 940 -130 960 -130 {lab=vdd}
+N 940 -200 940 -130 {lab=vdd}
+N 1240 -100 1260 -100 {lab=vdd}
+N 1260 -130 1260 -100 {lab=vdd}
+N 1240 -130 1260 -130 {lab=vdd}
+N 1240 -200 1240 -130 {lab=vdd}
+N 940 460 960 460 {lab=vss}
+N 960 460 960 490 {lab=vss}
+N 940 490 960 490 {lab=vss}
+N 940 490 940 580 {lab=vss}
+N 900 460 900 540 {lab=itia}
+N 1240 460 1260 460 {lab=vss}
+N 1260 460 1260 490 {lab=vss}
+N 1240 490 1260 490 {lab=vss}
+N 1240 490 1240 580 {lab=vss}
+N 1200 460 1200 540 {lab=itia}
+N 900 -100 900 -20 {lab=stage1_p}
+N 1200 -100 1200 20 {lab=stage1_n}
+N 940 -70 940 80 {lab=outp}
+N 940 80 940 300 {lab=outp}
+N 940 300 940 430 {lab=outp}
+N 1240 -70 1240 160 {lab=outn}
+N 1240 160 1240 240 {lab=outn}
+N 1240 240 1240 400 {lab=outn}
+N 1240 400 1240 430 {lab=outn}
+N 700 -20 700 80 {lab=stage1_p}
+N 700 80 730 80 {lab=stage1_p}
+N 790 80 820 80 {lab=miller_p}
+N 820 80 850 80 {lab=miller_p}
+N 910 80 940 80 {lab=outp}
+N 1000 20 1000 160 {lab=stage1_n}
+N 1000 160 1030 160 {lab=stage1_n}
+N 1090 160 1120 160 {lab=miller_n}
+N 1120 160 1150 160 {lab=miller_n}
+N 1210 160 1240 160 {lab=outn}
+N 1100 20 1100 50 {lab=stage1_n}
+N 940 300 1080 300 {lab=outp}
+N 1080 300 1640 300 {lab=outp}
+N 1640 300 1800 300 {lab=outp}
+N 1800 300 1960 300 {lab=outp}
+N 1960 300 2000 300 {lab=outp}
+N 1240 240 1600 240 {lab=outn}
+N 1240 400 1400 400 {lab=outn}
+N 1400 400 1800 400 {lab=outn}
+N 1800 400 1960 400 {lab=outn}
+N 1960 400 2000 400 {lab=outn}
+N 1080 300 1080 330 {lab=outp}
+N 1400 400 1400 430 {lab=outn}
+N -300 -480 -300 -340 {lab=sum_p}
+N -300 -340 -300 100 {lab=sum_p}
+N -300 -480 620 -480 {lab=sum_p}
+N -300 -340 620 -340 {lab=sum_p}
+N 680 -480 1600 -480 {lab=outn}
+N 1600 -480 1600 -340 {lab=outn}
+N 1600 -340 1600 240 {lab=outn}
+N 680 -340 1600 -340 {lab=outn}
+N -340 -760 -340 -620 {lab=sum_n}
+N -340 -620 -340 250 {lab=sum_n}
+N -340 -760 620 -760 {lab=sum_n}
+N -340 -620 620 -620 {lab=sum_n}
+N 680 -760 1640 -760 {lab=outp}
+N 1640 -760 1640 -620 {lab=outp}
+N 1640 -620 1640 300 {lab=outp}
+N 680 -620 1640 -620 {lab=outp}
+N 1800 270 1800 300 {lab=outp}
+N 1960 270 1960 300 {lab=outp}
+N 1800 180 1800 210 {lab=cm_sense}
+N 1800 180 1960 180 {lab=cm_sense}
+N 1960 180 2060 180 {lab=cm_sense}
+N 1960 180 1960 210 {lab=cm_sense}
+N 1800 400 1800 430 {lab=outn}
+N 1960 400 1960 430 {lab=outn}
+N 1800 490 1800 520 {lab=cm_sense}
+N 1800 520 1960 520 {lab=cm_sense}
+N 1960 520 2060 520 {lab=cm_sense}
+N 1960 490 1960 520 {lab=cm_sense}
+N 2060 100 2060 120 {lab=cm_sense}
+N 2060 120 2060 180 {lab=cm_sense}
+N 2060 180 2060 460 {lab=cm_sense}
+N 2060 460 2060 520 {lab=cm_sense}
+N 2060 120 2120 120 {lab=cm_sense}
+N 2220 100 2240 100 {lab=vss}
+N 2240 100 2240 150 {lab=vss}
+N 2380 100 2400 100 {lab=vss}
+N 2380 100 2380 150 {lab=vss}
+N 2060 100 2180 100 {lab=cm_sense}
+N 2440 100 2560 100 {lab=vcm}
+N 2310 460 2330 460 {lab=vss}
+N 2330 460 2330 490 {lab=vss}
+N 2310 490 2330 490 {lab=vss}
+N 2310 490 2310 580 {lab=vss}
+N 2270 460 2270 540 {lab=itia}
+N 2220 130 2220 190 {lab=cmfb_tail}
+N 2220 190 2310 190 {lab=cmfb_tail}
+N 2310 190 2400 190 {lab=cmfb_tail}
+N 2400 130 2400 190 {lab=cmfb_tail}
+N 2310 190 2310 370 {lab=cmfb_tail}
+N 2310 370 2310 430 {lab=cmfb_tail}
+N 2220 -100 2240 -100 {lab=vdd}
+N 2240 -130 2240 -100 {lab=vdd}
+N 2220 -130 2240 -130 {lab=vdd}
+N 2220 -200 2220 -130 {lab=vdd}
+N 2380 -100 2400 -100 {lab=vdd}
+N 2380 -130 2380 -100 {lab=vdd}
+N 2380 -130 2400 -130 {lab=vdd}
+N 2400 -200 2400 -130 {lab=vdd}
+N 2220 -70 2220 10 {lab=cmfb}
+N 2220 10 2220 40 {lab=cmfb}
+N 2220 40 2220 70 {lab=cmfb}
+N 2400 -70 2400 -40 {lab=cmfb_ref}
+N 2400 -40 2400 10 {lab=cmfb_ref}
+N 2400 10 2400 70 {lab=cmfb_ref}
+N 2440 -100 2440 -40 {lab=cmfb_ref}
+N 2400 -40 2440 -40 {lab=cmfb_ref}
+N 2120 10 2220 10 {lab=cmfb}
+N 2120 -100 2120 -50 {lab=cmfb_gate}
+N 2120 -100 2130 -100 {lab=cmfb_gate}
+N 2130 -100 2180 -100 {lab=cmfb_gate}
+N 2220 40 2300 40 {lab=cmfb}
+C {iopin.sym} -400 -200 0 1 {name=p1 lab=vdd}
+C {iopin.sym} -400 580 0 1 {name=p2 lab=vss}
+C {ipin.sym} -400 100 0 0 {name=p3 lab=sum_p}
+C {ipin.sym} -400 250 0 0 {name=p4 lab=sum_n}
+C {opin.sym} 2000 300 0 0 {name=p5 lab=outp}
+C {opin.sym} 2000 400 0 0 {name=p6 lab=outn}
+C {ipin.sym} 2560 100 0 1 {name=p7 lab=vcm}
+C {ipin.sym} -400 460 0 0 {name=p8 lab=itia}
+C {sky130_fd_pr/nfet_01v8.sym} -200 460 0 0 {name=MREF L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} -220 600 0 0 {name=l1 lab=itia}
-C {lab_pin.sym} -180 600 0 1 {name=l2 lab=vss}
-C {lab_pin.sym} -180 570 0 1 {name=l3 lab=itia}
-C {lab_pin.sym} -180 630 0 1 {name=l4 lab=vss}
-T {5 uA reference diode, L=2 for matching and output resistance} -140 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -200 800 0 0 {name=MTAIL L=2 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 290 460 0 0 {name=MTAIL L=2 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} -220 800 0 0 {name=l5 lab=itia}
-C {lab_pin.sym} -180 800 0 1 {name=l6 lab=vss}
-C {lab_pin.sym} -180 770 0 1 {name=l7 lab=tail}
-C {lab_pin.sym} -180 830 0 1 {name=l8 lab=vss}
-T {4 units, 20 uA pair tail, Vdsat near 0.14 V for ss_cold headroom} -140 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -200 1000 0 0 {name=MCTAIL L=2 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2290 460 0 0 {name=MCTAIL L=2 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} -220 1000 0 0 {name=l9 lab=itia}
-C {lab_pin.sym} -180 1000 0 1 {name=l10 lab=vss}
-C {lab_pin.sym} -180 970 0 1 {name=l11 lab=cmfb_tail}
-C {lab_pin.sym} -180 1030 0 1 {name=l12 lab=vss}
-T {2 units, 10 uA tail of the CM error amplifier} -140 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -200 1200 0 0 {name=MBLEEDP L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 500 460 0 0 {name=MBLEEDP L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} -220 1200 0 0 {name=l13 lab=itia}
-C {lab_pin.sym} -180 1200 0 1 {name=l14 lab=vss}
-C {lab_pin.sym} -180 1170 0 1 {name=l15 lab=stage1_p}
-C {lab_pin.sym} -180 1230 0 1 {name=l16 lab=vss}
-T {half unit, 2.5 uA pulls stage1 low to escape the all-low state} -140 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -200 1400 0 0 {name=MBLEEDN L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 620 460 0 0 {name=MBLEEDN L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} -220 1400 0 0 {name=l17 lab=itia}
-C {lab_pin.sym} -180 1400 0 1 {name=l18 lab=vss}
-C {lab_pin.sym} -180 1370 0 1 {name=l19 lab=stage1_n}
-C {lab_pin.sym} -180 1430 0 1 {name=l20 lab=vss}
-T {matched bleed on the other side} -140 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 600 0 0 {name=M1P L=0.5 W=16 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 100 0 0 {name=M1P L=0.5 W=16 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 480 600 0 0 {name=l21 lab=sum_p}
-C {lab_pin.sym} 520 600 0 1 {name=l22 lab=vss}
-C {lab_pin.sym} 520 570 0 1 {name=l23 lab=stage1_p}
-C {lab_pin.sym} 520 630 0 1 {name=l24 lab=tail}
-T {input pair, 10 uA at gm/ID near 20 for gm and low noise} 560 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 800 0 0 {name=M1N L=0.5 W=16 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 100 0 1 {name=M1N L=0.5 W=16 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 480 800 0 0 {name=l25 lab=sum_n}
-C {lab_pin.sym} 520 800 0 1 {name=l26 lab=vss}
-C {lab_pin.sym} 520 770 0 1 {name=l27 lab=stage1_n}
-C {lab_pin.sym} 520 830 0 1 {name=l28 lab=tail}
-T {matched to M1P} 560 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 200 0 0 {name=MLP L=0.5 W=10 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 240 -100 0 1 {name=MLP L=0.5 W=10 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 480 200 0 0 {name=l29 lab=cmfb}
-C {lab_pin.sym} 520 200 0 1 {name=l30 lab=vdd}
-C {lab_pin.sym} 520 170 0 1 {name=l31 lab=vdd}
-C {lab_pin.sym} 520 230 0 1 {name=l32 lab=stage1_p}
-T {12.5 uA load at low gm/ID to keep noise and CM loop gain down} 560 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 400 0 0 {name=MLN L=0.5 W=10 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 380 -100 0 0 {name=MLN L=0.5 W=10 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 480 400 0 0 {name=l33 lab=cmfb}
-C {lab_pin.sym} 520 400 0 1 {name=l34 lab=vdd}
-C {lab_pin.sym} 520 370 0 1 {name=l35 lab=vdd}
-C {lab_pin.sym} 520 430 0 1 {name=l36 lab=stage1_n}
-T {matched to MLP} 560 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=M2P L=0.5 W=28 nf=7 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 920 -100 0 0 {name=M2P L=0.5 W=28 nf=7 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1180 200 0 0 {name=l37 lab=stage1_p}
-C {lab_pin.sym} 1220 200 0 1 {name=l38 lab=vdd}
-C {lab_pin.sym} 1220 170 0 1 {name=l39 lab=vdd}
-C {lab_pin.sym} 1220 230 0 1 {name=l40 lab=outp}
-T {35 uA at the load density, so stage1 rests at the load Vsg; gm sets the output pole} 1260 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 400 0 0 {name=M2N L=0.5 W=28 nf=7 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1220 -100 0 0 {name=M2N L=0.5 W=28 nf=7 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1180 400 0 0 {name=l41 lab=stage1_n}
-C {lab_pin.sym} 1220 400 0 1 {name=l42 lab=vdd}
-C {lab_pin.sym} 1220 370 0 1 {name=l43 lab=vdd}
-C {lab_pin.sym} 1220 430 0 1 {name=l44 lab=outn}
-T {matched to M2P} 1260 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MSINKP L=2 W=28 nf=7 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 920 460 0 0 {name=MSINKP L=2 W=28 nf=7 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1180 600 0 0 {name=l45 lab=itia}
-C {lab_pin.sym} 1220 600 0 1 {name=l46 lab=vss}
-C {lab_pin.sym} 1220 570 0 1 {name=l47 lab=outp}
-C {lab_pin.sym} 1220 630 0 1 {name=l48 lab=vss}
-T {7 units, 35 uA output sink, Vdsat well below the 0.41 V low swing} 1260 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=MSINKN L=2 W=28 nf=7 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1220 460 0 0 {name=MSINKN L=2 W=28 nf=7 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1180 800 0 0 {name=l49 lab=itia}
-C {lab_pin.sym} 1220 800 0 1 {name=l50 lab=vss}
-C {lab_pin.sym} 1220 770 0 1 {name=l51 lab=outn}
-C {lab_pin.sym} 1220 830 0 1 {name=l52 lab=vss}
-T {matched to MSINKP} 1260 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1900 200 0 0 {name=RZP L=9.5 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 1900 170 0 1 {name=l53 lab=stage1_p}
-C {lab_pin.sym} 1900 230 0 1 {name=l54 lab=miller_p}
-C {lab_pin.sym} 1880 200 0 0 {name=l55 lab=vss}
-T {5 kOhm nulling resistor, zero near the output pole} 1940 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1900 400 0 0 {name=RZN L=9.5 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 1900 370 0 1 {name=l56 lab=stage1_n}
-C {lab_pin.sym} 1900 430 0 1 {name=l57 lab=miller_n}
-C {lab_pin.sym} 1880 400 0 0 {name=l58 lab=vss}
-T {matched to RZP} 1940 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 600 0 0 {name=CCP W=26.5 L=26.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1900 570 0 1 {name=l59 lab=miller_p}
-C {lab_pin.sym} 1900 630 0 1 {name=l60 lab=outp}
-T {1.4 pF Miller cap, differential crossover near 9 MHz} 1940 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 800 0 0 {name=CCN W=26.5 L=26.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1900 770 0 1 {name=l61 lab=miller_n}
-C {lab_pin.sym} 1900 830 0 1 {name=l62 lab=outn}
-T {matched to CCP} 1940 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2600 200 0 0 {name=RFP L=210.5 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 2600 170 0 1 {name=l63 lab=sum_p}
-C {lab_pin.sym} 2600 230 0 1 {name=l64 lab=outn}
-C {lab_pin.sym} 2580 200 0 0 {name=l65 lab=vss}
-T {Rf 99.6 kOhm, Rt centred on the geometric mean of its res and temperature extremes} 2640 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2600 400 0 0 {name=RFN L=210.5 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 2600 370 0 1 {name=l66 lab=sum_n}
-C {lab_pin.sym} 2600 430 0 1 {name=l67 lab=outp}
-C {lab_pin.sym} 2580 400 0 0 {name=l68 lab=vss}
-T {matched to RFP} 2640 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 600 0 0 {name=CFP W=15 L=15 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 2600 570 0 1 {name=l69 lab=sum_p}
-C {lab_pin.sym} 2600 630 0 1 {name=l70 lab=outn}
-T {Cf 0.45 pF, Rf Cf pole near 3.5 MHz, so a 10 pF sensor still leaves 1.35 MHz} 2640 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 800 0 0 {name=CFN W=15 L=15 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 2600 770 0 1 {name=l71 lab=sum_n}
-C {lab_pin.sym} 2600 830 0 1 {name=l72 lab=outp}
-T {matched to CFP} 2640 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3300 200 0 0 {name=RSP L=250 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 3300 170 0 1 {name=l73 lab=outp}
-C {lab_pin.sym} 3300 230 0 1 {name=l74 lab=cm_sense}
-C {lab_pin.sym} 3280 200 0 0 {name=l75 lab=vss}
-T {250 kOhm CM sense, light load beside Rf} 3340 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3300 400 0 0 {name=RSN L=250 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 3300 370 0 1 {name=l76 lab=outn}
-C {lab_pin.sym} 3300 430 0 1 {name=l77 lab=cm_sense}
-C {lab_pin.sym} 3280 400 0 0 {name=l78 lab=vss}
-T {matched to RSP} 3340 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 600 0 0 {name=CSP W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 3300 570 0 1 {name=l79 lab=cm_sense}
-C {lab_pin.sym} 3300 630 0 1 {name=l80 lab=outp}
-T {50 fF across the sense resistor cancels its pole with the gate load} 3340 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 800 0 0 {name=CSN W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 3300 770 0 1 {name=l81 lab=cm_sense}
-C {lab_pin.sym} 3300 830 0 1 {name=l82 lab=outn}
-T {matched to CSP} 3340 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3300 1000 0 0 {name=ME1 L=1 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/res_high_po_0p69.sym} 760 80 3 0 {name=RZP L=9.5 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1060 160 3 0 {name=RZN L=9.5 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 880 80 3 0 {name=CCP model=cap_mim_m3_1 W=26.5 L=26.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1180 160 3 0 {name=CCN model=cap_mim_m3_1 W=26.5 L=26.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p69.sym} 650 -340 3 0 {name=RFP L=210.5 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 650 -620 3 0 {name=RFN L=210.5 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 650 -480 3 0 {name=CFP model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 650 -760 3 0 {name=CFN model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1800 240 2 0 {name=RSP L=250 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1800 460 0 1 {name=RSN L=250 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1960 240 0 0 {name=CSP model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1960 460 2 1 {name=CSN model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 100 0 0 {name=ME1 L=1 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 3280 1000 0 0 {name=l83 lab=cm_sense}
-C {lab_pin.sym} 3320 1000 0 1 {name=l84 lab=vss}
-C {lab_pin.sym} 3320 970 0 1 {name=l85 lab=cmfb}
-C {lab_pin.sym} 3320 1030 0 1 {name=l86 lab=cmfb_tail}
-T {error pair, 5 uA, narrow and long so the CM loop crosses near the DM loop} 3360 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3300 1200 0 0 {name=ME2 L=1 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2420 100 0 1 {name=ME2 L=1 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 3280 1200 0 0 {name=l87 lab=vcm}
-C {lab_pin.sym} 3320 1200 0 1 {name=l88 lab=vss}
-C {lab_pin.sym} 3320 1170 0 1 {name=l89 lab=cmfb_ref}
-C {lab_pin.sym} 3320 1230 0 1 {name=l90 lab=cmfb_tail}
-T {matched to ME1, only a gate on vcm} 3360 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3300 1400 0 0 {name=MPE1 L=0.5 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -100 0 0 {name=MPE1 L=0.5 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 3280 1400 0 0 {name=l91 lab=cmfb_gate}
-C {lab_pin.sym} 3320 1400 0 1 {name=l92 lab=vdd}
-C {lab_pin.sym} 3320 1370 0 1 {name=l93 lab=vdd}
-C {lab_pin.sym} 3320 1430 0 1 {name=l94 lab=cmfb}
-T {5 uA diode at the load density, sets cmfb at balance} 3360 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 4000 1400 0 0 {name=RG L=3.1 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 4000 1370 0 1 {name=l95 lab=cmfb}
-C {lab_pin.sym} 4000 1430 0 1 {name=l96 lab=cmfb_gate}
-C {lab_pin.sym} 3980 1400 0 0 {name=l97 lab=vss}
-T {2 kOhm closes the diode off the cmfb net, so only the loads have gates on cmfb} 4040 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3300 1600 0 0 {name=MPE2 L=0.5 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/res_high_po_0p69.sym} 2120 -20 2 0 {name=RG L=3.1 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2420 -100 0 1 {name=MPE2 L=0.5 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 3280 1600 0 0 {name=l98 lab=cmfb_ref}
-C {lab_pin.sym} 3320 1600 0 1 {name=l99 lab=vdd}
-C {lab_pin.sym} 3320 1570 0 1 {name=l100 lab=vdd}
-C {lab_pin.sym} 3320 1630 0 1 {name=l101 lab=cmfb_ref}
-T {matched diode, equal drain voltages in the pair} 3360 1590 0 0 0.2 0.2 {}
-C {capa.sym} 4400 200 0 0 {name=Cw_sum_p m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 4400 170 0 1 {name=l102 lab=sum_p}
-C {lab_pin.sym} 4400 230 0 1 {name=l103 lab=vss}
-T {wire load estimate} 4430 190 0 0 0.2 0.2 {}
-C {capa.sym} 4400 400 0 0 {name=Cw_sum_n m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 4400 370 0 1 {name=l104 lab=sum_n}
-C {lab_pin.sym} 4400 430 0 1 {name=l105 lab=vss}
-T {wire load estimate} 4430 390 0 0 0.2 0.2 {}
-C {capa.sym} 4400 600 0 0 {name=Cw_stage1_p m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 4400 570 0 1 {name=l106 lab=stage1_p}
-C {lab_pin.sym} 4400 630 0 1 {name=l107 lab=vss}
-T {wire load estimate} 4430 590 0 0 0.2 0.2 {}
-C {capa.sym} 4400 800 0 0 {name=Cw_stage1_n m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 4400 770 0 1 {name=l108 lab=stage1_n}
-C {lab_pin.sym} 4400 830 0 1 {name=l109 lab=vss}
-T {wire load estimate} 4430 790 0 0 0.2 0.2 {}
-C {capa.sym} 4400 1000 0 0 {name=Cw_outp m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 4400 970 0 1 {name=l110 lab=outp}
-C {lab_pin.sym} 4400 1030 0 1 {name=l111 lab=vss}
-T {wire load estimate} 4430 990 0 0 0.2 0.2 {}
-C {capa.sym} 4400 1200 0 0 {name=Cw_outn m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 4400 1170 0 1 {name=l112 lab=outn}
-C {lab_pin.sym} 4400 1230 0 1 {name=l113 lab=vss}
-T {wire load estimate} 4430 1190 0 0 0.2 0.2 {}
-C {capa.sym} 4400 1400 0 0 {name=Cw_cmfb m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 4400 1370 0 1 {name=l114 lab=cmfb}
-C {lab_pin.sym} 4400 1430 0 1 {name=l115 lab=vss}
-T {wire load estimate} 4430 1390 0 0 0.2 0.2 {}
-C {capa.sym} 4400 1600 0 0 {name=Cw_cm_sense m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 4400 1570 0 1 {name=l116 lab=cm_sense}
-C {lab_pin.sym} 4400 1630 0 1 {name=l117 lab=vss}
-T {wire load estimate} 4430 1590 0 0 0.2 0.2 {}
+C {capa.sym} -250 160 0 0 {name=Cw_sum_p m=1 value=20f}
+C {capa.sym} 0 310 0 0 {name=Cw_sum_n m=1 value=20f}
+C {capa.sym} 120 -10 0 0 {name=Cw_stage1_p m=1 value=10f}
+C {capa.sym} 1100 80 0 0 {name=Cw_stage1_n m=1 value=10f}
+C {capa.sym} 1080 360 0 0 {name=Cw_outp m=1 value=20f}
+C {capa.sym} 1400 460 0 0 {name=Cw_outn m=1 value=20f}
+C {capa.sym} 2300 70 0 0 {name=Cw_cmfb m=1 value=10f}
+C {capa.sym} 2120 150 0 0 {name=Cw_cm_sense m=1 value=10f}
+C {lab_pin.sym} 240 150 0 1 {name=l1 lab=vss}
+C {lab_pin.sym} 380 150 0 0 {name=l2 lab=vss}
+C {lab_pin.sym} 310 -100 0 1 {name=l3 lab=cmfb}
+C {lab_pin.sym} -250 190 0 1 {name=l4 lab=vss}
+C {lab_pin.sym} 0 340 0 1 {name=l5 lab=vss}
+C {lab_pin.sym} 120 20 0 1 {name=l6 lab=vss}
+C {lab_pin.sym} 760 100 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} 1060 180 0 1 {name=l8 lab=vss}
+C {lab_pin.sym} 1100 110 0 1 {name=l9 lab=vss}
+C {lab_pin.sym} 1080 390 0 1 {name=l10 lab=vss}
+C {lab_pin.sym} 1400 490 0 1 {name=l11 lab=vss}
+C {lab_pin.sym} 650 -320 0 1 {name=l12 lab=vss}
+C {lab_pin.sym} 650 -600 0 1 {name=l13 lab=vss}
+C {lab_pin.sym} 1820 240 0 1 {name=l14 lab=vss}
+C {lab_pin.sym} 1820 460 0 1 {name=l15 lab=vss}
+C {lab_pin.sym} 2120 180 0 1 {name=l16 lab=vss}
+C {lab_pin.sym} 2240 150 0 1 {name=l17 lab=vss}
+C {lab_pin.sym} 2380 150 0 0 {name=l18 lab=vss}
+C {lab_pin.sym} 2140 -20 0 1 {name=l19 lab=vss}
+C {lab_pin.sym} 2300 40 0 1 {name=l20 lab=cmfb}
+C {lab_pin.sym} 2300 100 0 1 {name=l21 lab=vss}
+C {lab_wire.sym} 2060 460 0 0 {name=l22 sig_type=std_logic lab=cm_sense}
+C {lab_wire.sym} 2130 -100 0 0 {name=l23 sig_type=std_logic lab=cmfb_gate}
+C {lab_wire.sym} 2400 10 0 0 {name=l24 sig_type=std_logic lab=cmfb_ref}
+C {lab_wire.sym} 2310 370 0 0 {name=l25 sig_type=std_logic lab=cmfb_tail}
+C {lab_wire.sym} 1120 160 0 0 {name=l26 sig_type=std_logic lab=miller_n}
+C {lab_wire.sym} 820 80 0 0 {name=l27 sig_type=std_logic lab=miller_p}
+C {lab_wire.sym} 1000 20 0 0 {name=l28 sig_type=std_logic lab=stage1_n}
+C {lab_wire.sym} 300 -20 0 0 {name=l29 sig_type=std_logic lab=stage1_p}
+C {lab_wire.sym} 310 370 0 0 {name=l30 sig_type=std_logic lab=tail}
+T {Fully differential transimpedance amplifier} -400 -1000 0 0 0.6 0.6 {}
+T {Drawn by draw_ciia_tia.py beside this sheet. Change the script and run it again, not the sheet.} -400 -930 0 0 0.25 0.25 {}
+T {MREF: 5 uA diode, L 2 for matching and output resistance} -380 640 0 0 0.2 0.2 {}
+T {M1P, M1N: 16/0.5, 10 uA at gm/ID near 20 for gm and low noise} -160 40 0 0 0.2 0.2 {}
+T {MLP, MLN: 12.5 uA load at low gm/ID to keep noise and CM loop gain down} 40 -170 0 0 0.2 0.2 {}
+T {MTAIL: 4 units, 20 uA pair tail, Vdsat near 0.14 V for ss_cold headroom} 40 640 0 0 0.2 0.2 {}
+T {MBLEEDP, MBLEEDN: half unit, 2.5 uA pulls stage 1 low} 460 670 0 0 0.2 0.2 {}
+T {to escape the all-low state, matched on both sides} 460 695 0 0 0.2 0.2 {}
+T {M2P, M2N: 35 uA at the load density, so stage 1 rests} 980 -170 0 0 0.2 0.2 {}
+T {at the load Vsg, gm sets the output pole} 980 -145 0 0 0.2 0.2 {}
+T {MSINKP, MSINKN: 7 units, 35 uA output sink,} 980 640 0 0 0.2 0.2 {}
+T {Vdsat well below the 0.41 V low swing} 980 665 0 0 0.2 0.2 {}
+T {RZP, RZN: 5 kOhm nulling resistor, zero near the output pole} 700 110 0 0 0.2 0.2 {}
+T {CCP, CCN: 1.4 pF Miller cap, differential crossover near 9 MHz} 1000 200 0 0 0.2 0.2 {}
+T {RFP, RFN: Rf 99.6 kOhm, Rt centred on the geometric mean of its res and temperature extremes} 400 -300 0 0 0.2 0.2 {}
+T {CFP, CFN: Cf 0.45 pF, Rf Cf pole near 3.5 MHz, so a 10 pF sensor still leaves 1.35 MHz} 400 -830 0 0 0.2 0.2 {}
+T {RSP, RSN: 250 kOhm CM sense, light load beside Rf} 1700 130 0 0 0.2 0.2 {}
+T {CSP, CSN: 50 fF across the sense resistor} 1700 620 0 0 0.2 0.2 {}
+T {cancels its pole with the gate load} 1700 645 0 0 0.2 0.2 {}
+T {MCTAIL: 2 units, 10 uA tail of the CM error amplifier} 2100 640 0 0 0.2 0.2 {}
+T {ME1, ME2: 4/1, 5 uA, narrow and long so the CM loop crosses near the DM loop} 2100 230 0 0 0.2 0.2 {}
+T {ME2 is matched to ME1 and has only a gate on vcm} 2100 255 0 0 0.2 0.2 {}
+T {MPE1, MPE2: 5 uA diodes at the load density, set cmfb at balance} 2100 -280 0 0 0.2 0.2 {}
+T {and hold equal drain voltages in the pair} 2100 -255 0 0 0.2 0.2 {}
+T {RG: 2 kOhm closes the diode off the cmfb net,} 1700 -380 0 0 0.2 0.2 {}
+T {so only the loads have gates on cmfb} 1700 -355 0 0 0.2 0.2 {}
+T {Cw: wire load estimates, 20 fF on the summing nodes and outputs, 10 fF elsewhere} -380 700 0 0 0.2 0.2 {}

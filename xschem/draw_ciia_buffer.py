@@ -1,59 +1,15 @@
 #!/usr/bin/env python3
 """Draw the buffer schematic"""
 
-import sys
-from collections import defaultdict
-from pathlib import Path
-
-SHEET = Path(__file__).with_name("ciia_buffer.sch")
-
-MOS_AREAS = (
-    'ad="\'int((nf+1)/2) * W/nf * 0.29\'" pd="\'2*int((nf+1)/2) * (W/nf + 0.29)\'"\n'
-    'as="\'int((nf+2)/2) * W/nf * 0.29\'" ps="\'2*int((nf+2)/2) * (W/nf + 0.29)\'"\n'
-    'nrd="\'0.29 / W\'" nrs="\'0.29 / W\'" sa=0 sb=0 sd=0'
-)
-
-
-def mos(model, length, width, fingers):
-    return (f"sky130_fd_pr/{model}.sym",
-            f"L={length} W={width} nf={fingers} mult=1 model={model} spiceprefix=X\n{MOS_AREAS}")
-
-
-def poly(length):
-    return "sky130_fd_pr/res_high_po_0p35.sym", f"L={length} model=res_high_po_0p35 spiceprefix=X mult=1"
-
-
-def mim(width, length):
-    return "sky130_fd_pr/cap_mim_m3_1.sym", f"model=cap_mim_m3_1 W={width} L={length} MF=1 spiceprefix=X"
-
+from schematic import Sheet, mim, mos, poly
 
 # Device sizes, as in the layout
 DEVICES = {
-    "MPREF": mos("pfet_01v8_lvt", 4, 40, 5),
-    "MPT": mos("pfet_01v8_lvt", 4, 120, 15),
-    "MPQ": mos("pfet_01v8_lvt", 4, 48, 6),
     "MPL": mos("pfet_01v8_lvt", 4, 96, 12),
-    "MPN": mos("pfet_01v8_lvt", 4, 40, 5),
-    "MPNC": mos("pfet_01v8_lvt", 4, 16, 2),
-    "MNB": mos("nfet_01v8_lvt", 8, 10, 5),
-    "MNBC": mos("nfet_01v8_lvt", 8, 10, 5),
-    "MNS": mos("nfet_01v8_lvt", 8, 22, 11),
-    "MNPC": mos("nfet_01v8_lvt", 8, 4, 2),
-    "MPCB": mos("pfet_01v8_lvt", 4, 1, 1),
-    "MNCB": mos("nfet_01v8_lvt", 8, 1, 1),
-    "M1": mos("pfet_01v8_lvt", 2, 40, 1),
-    "M2": mos("pfet_01v8_lvt", 2, 40, 1),
-    "MNPD": mos("nfet_01v8_lvt", 4, 5, 1),
-    "MR1": mos("pfet_01v8_lvt", 2, 40, 1),
-    "MNR": mos("nfet_01v8_lvt", 1, 20, 1),
-    "MN1": mos("nfet_01v8_lvt", 1, 20, 1),
-    "MN2": mos("nfet_01v8_lvt", 1, 20, 1),
-    "MLA": mos("nfet_01v8_lvt", 1, 20, 1),
-    "MLB": mos("nfet_01v8", 1, 1, 1),
-    "RZ": poly(23),
-    "CZ": mim(39, 39),
-    "RLAG": poly(64.6),
-    "CLAG": mim(29, 29),
+    "MPQ": mos("pfet_01v8_lvt", 4, 48, 6),
+    "MPT": mos("pfet_01v8_lvt", 4, 120, 15),
+    "CINP": mim(12, 12),
+    "CINN": mim(12, 12),
     "M3A": mos("nfet_01v8_lvt", 8, 9.4, 1),
     "M3B": mos("nfet_01v8_lvt", 8, 9.4, 1),
     "M3C": mos("nfet_01v8_lvt", 8, 9.4, 1),
@@ -62,8 +18,8 @@ DEVICES = {
     "M4B": mos("nfet_01v8_lvt", 8, 9.4, 1),
     "M4C": mos("nfet_01v8_lvt", 8, 9.4, 1),
     "M4D": mos("nfet_01v8_lvt", 8, 9.4, 1),
-    "CINP": mim(12, 12),
-    "CINN": mim(12, 12),
+    "MN1": mos("nfet_01v8_lvt", 1, 20, 1),
+    "MN2": mos("nfet_01v8_lvt", 1, 20, 1),
     "MP1A": mos("pfet_01v8_lvt", 2, 24, 1),
     "MP1AC": mos("pfet_01v8_lvt", 1, 24, 1),
     "MP1B": mos("pfet_01v8_lvt", 2, 24, 1),
@@ -84,104 +40,47 @@ DEVICES = {
     "MF2A": mos("nfet_01v8_lvt", 4, 12, 1),
     "MF2BC": mos("nfet_01v8_lvt", 1, 12, 1),
     "MF2B": mos("nfet_01v8_lvt", 4, 12, 1),
+    "M1": mos("pfet_01v8_lvt", 2, 40, 1),
+    "M2": mos("pfet_01v8_lvt", 2, 40, 1),
+    "MNPD": mos("nfet_01v8_lvt", 4, 5, 1),
+    "MR1": mos("pfet_01v8_lvt", 2, 40, 1),
+    "MNR": mos("nfet_01v8_lvt", 1, 20, 1),
+    "MNS": mos("nfet_01v8_lvt", 8, 22, 11),
+    "MLA": mos("nfet_01v8_lvt", 1, 20, 1),
+    "MLB": mos("nfet_01v8", 1, 1, 1),
+    "RZ": poly(23),
+    "CZ": mim(39, 39),
+    "RLAG": poly(64.6),
+    "CLAG": mim(29, 29),
+    "MPREF": mos("pfet_01v8_lvt", 4, 40, 5),
+    "MPN": mos("pfet_01v8_lvt", 4, 40, 5),
+    "MNBC": mos("nfet_01v8_lvt", 8, 10, 5),
+    "MNB": mos("nfet_01v8_lvt", 8, 10, 5),
+    "MPNC": mos("pfet_01v8_lvt", 4, 16, 2),
+    "MNCB": mos("nfet_01v8_lvt", 8, 1, 1),
+    "MPCB": mos("pfet_01v8_lvt", 4, 1, 1),
+    "MNPC": mos("nfet_01v8_lvt", 8, 4, 2),
 }
-
-# Pin offsets of the kit symbols
-NMOS = {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)}
-PMOS = {"S": (20, -30), "G": (-20, 0), "D": (20, 30), "B": (20, 0)}
-POLY = {"P": (0, -30), "M": (0, 30), "B": (-20, 0)}
-TWO_PIN = {"P": (0, -30), "M": (0, 30)}
-
-symbols = []
-texts = []
-wires = []
-pins = []
-placed = set()
-label_count = [0]
-
-
-def pin_offsets(symbol):
-    if "pfet" in symbol:
-        return PMOS
-    if "fet" in symbol:
-        return NMOS
-    if "res_" in symbol:
-        return POLY
-    return TWO_PIN
-
-
-def place(name, x, y, nets):
-    symbol, properties = DEVICES[name]
-    placed.add(name)
-    symbols.append(f"C {{{symbol}}} {x} {y} 0 0 {{name={name} {properties}}}")
-    offsets = pin_offsets(symbol)
-    where = {}
-    for pin, net in nets.items():
-        dx, dy = offsets[pin]
-        pins.append((x + dx, y + dy, net, name + "." + pin))
-        where[pin] = (x + dx, y + dy)
-    return where
-
-
-def wire(net, *points):
-    for (x1, y1), (x2, y2) in zip(points, points[1:]):
-        assert x1 == x2 or y1 == y2, (net, points)
-        wires.append((x1, y1, x2, y2, net))
-
-
-def label(net, x, y, right=True):
-    label_count[0] += 1
-    symbols.append(f"C {{lab_pin.sym}} {x} {y} 0 {1 if right else 0} {{name=l{label_count[0]} lab={net}}}")
-    pins.append((x, y, net, "label"))
-
-
-def port(kind, net, x, y, index, flip=0):
-    symbols.append(f"C {{{kind}.sym}} {x} {y} 0 {flip} {{name=p{index} lab={net}}}")
-    pins.append((x, y, net, "port"))
-
-
-def note(text, x, y, size=0.2):
-    texts.append(f"T {{{text}}} {x} {y} 0 0 {size} {size} {{}}")
-
 
 VDD = -900
 VSS = 1100
-rails = {"vdd": VDD, "vss": VSS}
-
-
-def nmos_rail(name, x, y, drain, gate):
-    w = place(name, x, y, {"D": drain, "G": gate, "S": "vss", "B": "vss"})
-    wire("vss", w["B"], (w["B"][0] + 20, w["B"][1]), (w["S"][0] + 20, w["S"][1]), w["S"])
-    wire("vss", w["S"], (w["S"][0], rails["vss"]))
-    return w
-
-
-def pmos_rail(name, x, y, drain, gate):
-    w = place(name, x, y, {"D": drain, "G": gate, "S": "vdd", "B": "vdd"})
-    wire("vdd", w["B"], (w["B"][0] + 20, w["B"][1]), (w["S"][0] + 20, w["S"][1]), w["S"])
-    wire("vdd", w["S"], (w["S"][0], rails["vdd"]))
-    return w
-
-
-def body_label(w, net="vss"):
-    bx, by = w["B"]
-    wire(net, (bx, by), (bx + 20, by), (bx + 20, by + 50))
-    label(net, bx + 20, by + 50)
+sheet = Sheet(__file__, DEVICES, VDD, VSS)
+place, wire, label, note = sheet.place, sheet.wire, sheet.label, sheet.note
+nmos_rail, pmos_rail, body_label = sheet.nmos_rail, sheet.pmos_rail, sheet.body_label
 
 
 # Place the main band
 FOLD_X = 2700
 OUTPUT_X = 3750
 
-note("Common-mode separation buffer", -600, -1150, 0.6)
-note("Drawn by draw_ciia_buffer.py beside this sheet. Change the script and run it again, not the sheet.", -600, -1080, 0.25)
-port("iopin", "vdd", -600, VDD, 1, 1)
-port("iopin", "vss", -600, VSS, 2, 1)
-port("iopin", "inp", -600, 0, 3, 1)
-port("iopin", "inn", -600, 100, 4, 1)
-port("opin", "sum_p", OUTPUT_X, -380, 5)
-port("opin", "sum_n", OUTPUT_X, -410, 6)
-port("ipin", "ib_buf", -600, 1470, 7)
+sheet.title("Common-mode separation buffer", -600, -1150)
+sheet.port("iopin", "vdd", -600, VDD, flip=1)
+sheet.port("iopin", "vss", -600, VSS, flip=1)
+sheet.port("iopin", "inp", -600, 0, flip=1)
+sheet.port("iopin", "inn", -600, 100, flip=1)
+sheet.port("opin", "sum_p", OUTPUT_X, -380)
+sheet.port("opin", "sum_n", OUTPUT_X, -410)
+sheet.port("ipin", "ib_buf", -600, 1470)
 
 # Draw the current sources from ib_buf
 w = pmos_rail("MPL", 350, -780, "D", "ib_buf")
@@ -393,8 +292,8 @@ wire("vss", (-600, VSS), (FOLD_X + 600, VSS))
 
 # Draw the bias strip
 BIAS_VDD, BIAS_VSS = 1300, 2000
-rails["vdd"] = BIAS_VDD
-rails["vss"] = BIAS_VSS
+sheet.rails["vdd"] = BIAS_VDD
+sheet.rails["vss"] = BIAS_VSS
 note("Bias from ib_buf", -600, 1220, 0.4)
 wire("vdd", (-300, BIAS_VDD), (1000, BIAS_VDD))
 label("vdd", -300, BIAS_VDD, right=False)
@@ -449,80 +348,4 @@ wire("nb", (160, 1720), (280, 1720))
 label("nb", 160, 1720, right=False)
 note("MNPC: 2 uA into MPCB", 990, 1880)
 
-# Name each internal net once, on its longest wire, clear of other nets
-def busy(net, x, y):
-    for x1, y1, x2, y2, other in wires:
-        if other == net:
-            continue
-        if x1 == x2 == x and min(y1, y2) <= y <= max(y1, y2):
-            return True
-        if y1 == y2 == y and min(x1, x2) <= x <= max(x1, x2):
-            return True
-    return any((x, y) == (px, py) and other != net for px, py, other, _ in pins)
-
-
-named = {net for x, y, net, owner in pins if owner in ("label", "port")}
-longest = {}
-for x1, y1, x2, y2, net in wires:
-    if net in named:
-        continue
-    length = abs(x2 - x1) + abs(y2 - y1)
-    if net not in longest or length > longest[net][0]:
-        longest[net] = (length, x1, y1, x2, y2)
-for net, (length, x1, y1, x2, y2) in sorted(longest.items()):
-    for shift in (0, 30, -30, 60, -60, 90, -90, 120, -120):
-        x = x1 if x1 == x2 else (x1 + x2) // 2 // 10 * 10 + shift
-        y = y1 if y1 == y2 else (y1 + y2) // 2 // 10 * 10 + shift
-        if not busy(net, x, y):
-            break
-    label_count[0] += 1
-    symbols.append(f"C {{lab_wire.sym}} {x} {y} 0 0 {{name=l{label_count[0]} sig_type=std_logic lab={net}}}")
-    pins.append((x, y, net, "label"))
-
-# Check that every device is drawn
-missing = set(DEVICES) - placed
-if missing:
-    sys.exit(f"draw_ciia_buffer: not placed: {', '.join(sorted(missing))}")
-
-# Check for two nets on one point
-points = defaultdict(set)
-for x1, y1, x2, y2, net in wires:
-    points[(x1, y1)].add(net)
-    points[(x2, y2)].add(net)
-for x, y, net, _ in pins:
-    points[(x, y)].add(net)
-errors = [f"{sorted(nets)} meet at {point}" for point, nets in points.items() if len(nets) > 1]
-
-
-# Split wires at every point of their own net, so that every junction is a wire end
-def inside(point, x1, y1, x2, y2):
-    x, y = point
-    if x1 == x2 == x:
-        return min(y1, y2) < y < max(y1, y2)
-    if y1 == y2 == y:
-        return min(x1, x2) < x < max(x1, x2)
-    return False
-
-
-segments = []
-for x1, y1, x2, y2, net in wires:
-    cuts = {(x1, y1), (x2, y2)}
-    for point, nets in points.items():
-        if inside(point, x1, y1, x2, y2):
-            if net in nets:
-                cuts.add(point)
-            else:
-                errors.append(f"a wire of {net} runs over {sorted(nets)} at {point}")
-    cuts = sorted(cuts)
-    segments += [(a[0], a[1], b[0], b[1], net) for a, b in zip(cuts, cuts[1:])]
-if errors:
-    sys.exit("draw_ciia_buffer: " + "\n".join(errors))
-
-# Write the sheet
-with open(SHEET, "w") as sheet:
-    sheet.write("v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n")
-    for x1, y1, x2, y2, net in segments:
-        sheet.write(f"N {x1} {y1} {x2} {y2} {{lab={net}}}\n")
-    for line in symbols + texts:
-        sheet.write(line + "\n")
-print(f"draw_ciia_buffer: {len(placed)} devices, {len(segments)} wires, written to {SHEET}")
+sheet.write()
