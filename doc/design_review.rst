@@ -211,11 +211,10 @@ pending list (``signoff/pending``).
      - The schematics had no wires: each device sat in one column with a net label on
        every pin.
      - minor
-     - ``ciia_buffer`` is redrawn as a circuit by its drawing script, with the same
-       netlist. The other four cells are still drawn as columns.
-     - The buffer's netlist was compared device by device before and after the
-       redraw, and LVS matches it against the drawn core. The other four cells are
-       listed in ``signoff/pending``.
+     - Every leaf cell is redrawn as a circuit by its own drawing script, with the
+       same netlist.
+     - Each netlist was compared with the one before its redraw, device lines sorted,
+       and all five are byte-identical. LVS matches the buffer against the drawn core.
    * - 24
      - With a 1 ms supply ramp and en high at tt or ff and -20 C, the supply detector
        tripped near 1.4 V, where the DAC's pfet_01v8 reference units needed about
