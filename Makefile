@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := ciia_bias ciia_buffer ciia_tia ciia_dac ciia_comp
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlists rtl layout layout-png unit signoff test ramp-slow crossings clean
+.PHONY: all netlists rtl model layout layout-png unit signoff test ramp-slow crossings records clean
 
 CONFIGS := signoff/ciia.toml signoff/ciia_buffer.toml
 
@@ -32,6 +32,13 @@ build/rtl/ciia_cal.vvp: rtl/ciia_cal.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
 
+# Compile the Verilog-A model of the core
+model: build/model/ciia_amp.osdi
+
+build/model/ciia_amp.osdi: model/ciia_amp.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 # Draw the buffer core in Magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -53,7 +60,7 @@ unit:
 	python3 -m pytest -q tests
 
 # Sign off every configuration, keeping each log for the verdicts
-signoff: netlists rtl layout
+signoff: netlists rtl model layout
 	@mkdir -p build
 	@status=0; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
@@ -61,7 +68,7 @@ signoff: netlists rtl layout
 	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
 	done; exit $$status
 
-test: netlists rtl unit signoff
+test: netlists rtl model unit signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do echo "$$config: $$(tail -n 1 build/$$(basename $$config .toml).signoff.log)"; done
@@ -72,6 +79,15 @@ CORNER ?= tt
 SAMPLES ?= 0
 ramp-slow: netlists rtl layout
 	signoff sim signoff/ciia.toml ramp_slow -j 1 --corner $(CORNER) --at vdd=1.62 --samples $(SAMPLES) --out build/ramp_slow/$(CORNER)
+
+# Long records on the fitted model, outside CI, into doc/records
+# CORNER=ss_cold runs one corner; without it the five corners run in turn
+RECORD_CORNERS = $(if $(filter command line environment,$(origin CORNER)),$(CORNER),tt ss_cold ff_hot ff_hot_res_high ss_cold_res_low)
+records: netlists rtl model layout
+	@for corner in $(RECORD_CORNERS); do \
+	  signoff sim signoff/ciia.toml model --corner $$corner --samples 0 -j 2 --out build/records/$$corner || exit 1; \
+	  python3 benches/records.py --corner $$corner --run build/records/$$corner || exit 1; \
+	done
 
 # Run each block's shortest bench at the crossings of the ranges, outside CI
 crossings: netlists rtl layout

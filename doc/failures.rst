@@ -272,3 +272,33 @@ unsettled, and the ramp case missed its 6 us at every corner (6.29 to 7.29 us). 
 reference point is now 0.05 us before hold falls, which is earlier, so the settling
 window is shorter than before and the row is not eased. The row then read 2.65 to
 3.23 us over the five corners in the clean-clone run.
+
+Output swing read past the TIA's turn-back
+------------------------------------------
+
+The model bench reads each output's swing from a DC sweep of the TIA alone, driven
+past its limits. With the planted Rf fault (half length), a sweep to 16 uA ended before
+the outputs reached their rails, and a sweep to 40 uA drove them to the rail and then
+back again: beyond about 30 uA the outputs turn round (outp fell from 1.77 V to 0.38 V
+at tt). Once the outputs sit at their rails, the bench's ideal current source carries
+the summing nodes with it through Rf, and sum_n reaches 0 V near 32 uA, where the input
+pair cuts off (sum_n is at -1.6 V at 40 uA). The buffer's mirrors in the whole circuit
+cannot pull a summing node below ground, so the turn-back comes from the block bench's
+drive. The fit first took the value at the end of the sweep and raised, so the bench
+gave no figure and the fault could not be caught. The sweep now ends at 30 uA, and
+the fit takes each output's extreme, which must be a turning point inside the sweep or
+a plateau at its end. A plateau test at every extreme was tried first and raised on the
+faulted circuit at ff_hot, where outn bottoms out at 0.093 V at 21 uA and rises again
+at once. With the clean circuit at tt,
+outp stays within 10 mV of 1.77 V from 9 to 30 uA, while outn creeps up from 0.035 V
+to 0.21 V.
+
+Comparator offset lost in time-step noise
+-----------------------------------------
+
+The comparator's offset for the model comes from a slow ramp of its input, up and
+down, under the strobe. With a 10 ns maximum time step the decisions within 0.2 mV of
+zero came out in no order (high at -0.1 mV, low at 0 and +0.1 mV on the way up at
+ss_cold), which is the integration error of the regeneration and not the circuit. With
+a 2 ns step and 0.2 mV a strobe the decisions are monotonic both ways, and the fit raises
+if the decisions against the ramp spread over more than 1 mV.

@@ -1,0 +1,214 @@
+#!/usr/bin/env python3
+"""Model bench: block runs, fit, model against transistors"""
+
+import importlib.util
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+OSDI = ROOT / "build" / "model" / "ciia_amp.osdi"
+BLOCKS = ["buffer", "tia", "dac", "comp", "bias"]
+PINS = "vdd vss inp inn outp outn ibias en clk cmp pg en_i clk_i hold t0 t1 t2 t3 t4 t5"
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+spec = importlib.util.spec_from_file_location("fit", ROOT / "model" / "fit.py")
+fit = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(fit)
+
+
+class BenchError(Exception):
+    pass
+
+
+def run_deck(work, name, text):
+    """Run one deck in the work folder and return its log."""
+    (work / f"{name}.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (work / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice failed on {name}, see {work / (name + '.log')}")
+
+    # A failed measure or a stopped analysis voids the run, while ngspice's own
+    # warnings on the way to an operating point do not
+    for line in log.splitlines():
+        if line.startswith("Warning"):
+            continue
+        if re.match(r"^Error", line) or re.search(r"\bfailed\b|aborted|timestep too small", line, re.IGNORECASE):
+            raise BenchError(f"{name}: {line.strip()}")
+    return log
+
+
+def before_end(text, lines):
+    """Insert lines ahead of the deck's .end, where signoff puts its own parameters.
+
+    A parameter set there wins over a default in the deck, such as the bridge's
+    wiring capacitance.
+    """
+    head, separator, tail = text.rpartition("\n.end")
+    if not separator or tail.strip():
+        raise BenchError("the deck does not close with .end")
+    return f"{head}\n{lines}{separator}{tail}"
+
+
+def with_circuit(deck, header, netlist):
+    """The deck with the corner's models and the cells."""
+    return before_end(Path(deck).read_text(), f".include {header}\n.include {netlist}")
+
+
+def corner_lines(header):
+    """The corner's temperature and parameters, without the kit."""
+    lines = [line for line in Path(header).read_text().splitlines()
+             if re.match(r"^\.(temp|param)\b", line, re.IGNORECASE)]
+    if not any(line.lower().startswith(".temp") for line in lines):
+        raise BenchError("the header sets no temperature")
+    return "\n".join(lines)
+
+
+def chain_deck(header, netlist):
+    """The rt bench as it stands, then the transfer at 17 points for the records.
+
+    The sweep stops half a step past the end, because rounding can drop the last point.
+    """
+    text = with_circuit(ROOT / "benches" / "rt.sp", header, netlist)
+    transfer = """
+* Transfer for the linearity record
+let step = $level / 8
+let stop = $level + step / 2
+set step = "$&step"
+set stop = "$&stop"
+dc vidiff -$level $stop $step
+let vod = v(outp) - v(outn)
+let id = i(vsense_p) - i(vsense_n)
+set wr_singlescale
+set wr_vecnames
+wrdata chain_transfer.txt id vod
+"""
+    head, separator, tail = text.rpartition("\n.endc")
+    if not separator:
+        raise BenchError("benches/rt.sp has no .endc")
+    return head + "\n" + transfer.strip() + separator + tail
+
+
+def model_card(parameters):
+    values = " ".join(f"{name}={value:.10g}" for name, value in parameters.items())
+    return (f".subckt ciia_core {PINS}\n"
+            f"ncore {PINS} ciia_core_fit\n"
+            f".model ciia_core_fit ciia_core_va {values}\n"
+            ".ends ciia_core\n")
+
+
+def model_deck(header):
+    """The rt bench with the fitted model where the transistor core stands."""
+    title, _, body = (ROOT / "benches" / "rt.sp").read_text().partition("\n")
+    include = re.compile(r"^\.include\s+spice/ciia_amp\.spice\s*$", re.MULTILINE)
+    if not include.search(body):
+        raise BenchError("benches/rt.sp no longer includes spice/ciia_amp.spice")
+    body = include.sub(".include model_core.spice", body)
+    return before_end(f"{title} (model)\n{body}", corner_lines(header))
+
+
+def figures(log, names):
+    found = {}
+    for line in log.splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if match and match.group(1) in names:
+            found[match.group(1)] = float(match.group(2))
+    missing = [name for name in names if name not in found or not math.isfinite(found[name])]
+    if missing:
+        raise BenchError(f"no value for {', '.join(missing)}")
+    return found
+
+
+def main():
+    work = Path(os.environ.get("SIGNOFF_DIR", "."))
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    if not OSDI.is_file():
+        raise BenchError(f"missing {OSDI}, run make model")
+    if not shutil.which("ngspice"):
+        raise BenchError("ngspice is not on the path")
+    work.mkdir(parents=True, exist_ok=True)
+    (work / ".spiceinit").write_text(SPICEINIT + f"osdi '{OSDI}'\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+
+    # Run the blocks on transistors
+    for block in BLOCKS:
+        print(f"model: {corner}: block run {block}", flush=True)
+        run_deck(work, block, with_circuit(ROOT / "benches" / "model" / f"{block}.sp", header, netlist))
+
+    # Measure the transistor chain as the rt bench does
+    print(f"model: {corner}: transistor chain, trim search then -4 and +4 uA", flush=True)
+    chain = figures(run_deck(work, "chain", chain_deck(header, netlist)), ["code", "rt_kohm", "id_span_ua"])
+
+    # Fit the model from the block runs alone
+    print(f"model: {corner}: fitting", flush=True)
+    parameters, extra = fit.fit_folder(work, vdd)
+    (work / "parameters.json").write_text(json.dumps(parameters, indent=2) + "\n")
+    (work / "model_core.spice").write_text(model_card(parameters))
+
+    # Run the model with the same bridge and search
+    print(f"model: {corner}: model run, trim search then -4 and +4 uA", flush=True)
+    model = figures(run_deck(work, "model_rt", model_deck(header)), ["code", "rt_kohm", "id_span_ua"])
+    for name, result in (("model", model), ("transistor", chain)):
+        if abs(result["id_span_ua"] - 8) > 0.2:
+            raise BenchError(f"the {name} run spans {result['id_span_ua']} uA at the pins, not 8 uA")
+
+    rt_model = model["rt_kohm"]
+    rt_transistor = chain["rt_kohm"]
+    block_product = 0.5 * parameters["buffer_gain"] * parameters["rt_tia"] / 1e3
+    results = {
+        "rt_model_kohm": rt_model,
+        "rt_transistor_kohm": rt_transistor,
+        "rt_error_pct": 100 * abs(rt_model - rt_transistor) / rt_transistor,
+        "rt_blocks_kohm": block_product,
+        "code_model": model["code"],
+        "code_transistor": chain["code"],
+        "buffer_gain": parameters["buffer_gain"],
+        "buffer_k3_pct": 100 * parameters["buffer_k3"],
+        "rin_dm_kohm": parameters["rin_dm"] / 1e3,
+        "rin_cm_kohm": parameters["rin_cm"] / 1e3,
+        "vpin_v": parameters["vpin"],
+        "rt_tia_kohm": parameters["rt_tia"] / 1e3,
+        "tia_k3_pct": 100 * parameters["tia_k3"],
+        "vcm_out_v": parameters["vcm_out"],
+        "out_high_v": parameters["out_high"],
+        "out_low_v": parameters["out_low"],
+        "f_buffer_mhz": parameters["f_buffer"] / 1e6,
+        "f_tia_mhz": parameters["f_tia"] / 1e6,
+        "dac_zero_na": parameters["dac_zero"] * 1e9,
+        "dac_lsb_na": parameters["dac_w0"] * 1e9,
+        "dac_msb_na": parameters["dac_w5"] * 1e9,
+        "dac_half_na": parameters["dac_half"] * 1e9,
+        "dac_dnl_lsb": extra["dac_dnl_lsb"],
+        "comp_offset_mv": parameters["comp_offset"] * 1e3,
+        "comp_hysteresis_mv": extra["comp_hysteresis"] * 1e3,
+        "ipg_ua": parameters["ipg"] * 1e6,
+        "idd_on_ua": parameters["idd_on"] * 1e6,
+    }
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, fit.FitError, KeyError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,215 @@
+"""Tests of the model fit"""
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("fit", ROOT / "model" / "fit.py")
+fit = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(fit)
+
+VDD = 1.8
+FS = fit.FULL_SCALE
+
+# Known answers of the synthetic blocks
+GAIN = 1.9
+BUFFER_K3 = -0.004
+RT_TIA = 210e3
+TIA_K3 = -0.002
+TIA_OFFSET = 3e-3
+RIN_DM = 7e3
+RIN_CM = 5e3
+VPIN = 0.7
+ICM = 20e-6
+CM_GAIN = 0.01
+F_BUFFER = 12e6
+F_TIA = 3e6
+STEP = 60e-9
+DAC_ZERO = -1.9e-6
+HALF = -30e-9
+VCM_BIAS = 0.895
+CM_ERROR = 4e-3
+OUT_HIGH = 1.70
+OUT_LOW = 0.05
+IPG = 0.9e-6
+
+
+def write_table(path, names, columns):
+    rows = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in zip(*columns)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def single_pole(frequency, corner, level):
+    return level / np.sqrt(1 + (frequency / corner) ** 2)
+
+
+def write_blocks(folder):
+    """A full set of block outputs with the known answers above."""
+    frequency = np.logspace(4, 9, 101)
+
+    # Buffer: a cubic gain, linear pins and a common-mode step of 1 uA
+    pin = np.linspace(-4.4e-6, 4.4e-6, 23)
+    names = ["v-sweep", "pin_diff", "pin_cm", "sum_diff", "pin_vdm", "pin_vcm", "supply"]
+    sum_diff = GAIN * pin * (1 + BUFFER_K3 * (pin / FS) ** 2)
+    flat = np.ones_like(pin)
+    write_table(folder / "buffer_dc.txt", names,
+                [pin, pin, ICM * flat, sum_diff, RIN_DM * pin, VPIN * flat, 80e-6 * flat])
+    write_table(folder / "buffer_cm.txt", names,
+                [[0, 1], [0, 0], [ICM, ICM + 1e-6], [0, 2 * CM_GAIN * 1e-6], [0, 0], [VPIN, VPIN + RIN_CM * 1e-6],
+                 [80e-6, 80e-6]])
+    write_table(folder / "buffer_ac.txt", ["frequency", "gain"], [frequency, single_pole(frequency, F_BUFFER, GAIN)])
+    (folder / "buffer.log").write_text("buffer_off = 1e-10\n")
+
+    # TIA: a cubic transimpedance about its common mode, and both swing sweeps
+    current = np.linspace(-4e-6, 4e-6, 17)
+    vod = RT_TIA * current * (1 + TIA_K3 * (current / FS) ** 2) + TIA_OFFSET
+    common = 0.5 * VDD + CM_ERROR
+    write_table(folder / "tia_dc.txt", ["i-sweep", "outp", "outn", "sum_p", "sum_n", "supply"],
+                [current, common + vod / 2, common - vod / 2, common + 0 * current, common + 0 * current,
+                 100e-6 + 0 * current])
+    drive = np.linspace(0, 16e-6, 17)
+    rise = np.minimum(common + RT_TIA * drive / 2, OUT_HIGH)
+    fall = np.maximum(common - RT_TIA * drive / 2, OUT_LOW)
+    write_table(folder / "tia_swing_up.txt", ["i-sweep", "outp", "outn"], [drive, rise, fall])
+    write_table(folder / "tia_swing_down.txt", ["i-sweep", "outp", "outn"], [-drive, fall, rise])
+    write_table(folder / "tia_ac.txt", ["frequency", "rt"], [frequency, single_pole(frequency, F_TIA, RT_TIA)])
+    (folder / "tia.log").write_text("tia_off = 2e-10\n")
+
+    # DAC: binary weights of STEP, split evenly between the summing nodes
+    codes = np.arange(64)
+    difference = DAC_ZERO + STEP * codes
+    write_table(folder / "dac_codes.txt", ["code", "ip", "in", "supply"],
+                [codes, difference, -difference, 6e-6 + 0 * codes])
+    search = difference[63] + HALF
+    (folder / "dac.log").write_text(f"dac_search_p = {search:.12e}\ndac_search_n = {-search:.12e}\ndac_off = 3e-10\n")
+
+    # Comparator: a ramp up and down through an offset of 0.5 mV
+    write_comparator(folder / "comp_ramp.txt", 0.5e-3)
+
+    # Bias: power-good falls at IPG on the way down from 5 uA
+    reference = np.linspace(5e-6, 0, 201)
+    write_table(folder / "bias_dc.txt", ["i-sweep", "ibias", "pg", "vcm", "supply"],
+                [reference, 0.6 + 2e4 * (reference - 5e-6), np.where(reference > IPG, VDD, 0.0),
+                 VCM_BIAS + 0 * reference, 9e-6 + 0 * reference])
+    (folder / "bias.log").write_text("bias_off = 4e-10\n")
+
+
+def write_comparator(path, offset, step=0.2e-3):
+    inputs = np.concatenate([np.arange(-3e-3, 3e-3, step), np.arange(3e-3, -3e-3, -step)])
+    decisions = np.where(inputs > offset, VDD, 0.0)
+    write_table(path, ["strobe", "diff", "q"], [np.arange(len(inputs)), inputs, decisions])
+
+
+def test_known_answer(tmp_path):
+    print("fit: synthetic blocks with known gain, transimpedance and DAC step")
+    write_blocks(tmp_path)
+    parameters, extra = fit.fit_folder(tmp_path, VDD)
+    expected = {
+        "buffer_gain": GAIN, "rt_tia": RT_TIA, "dac_w0": STEP, "dac_w5": 32 * STEP, "dac_zero": DAC_ZERO,
+        "dac_half": HALF, "rin_dm": RIN_DM, "rin_cm": RIN_CM, "vpin": VPIN, "icm_ref": ICM, "cm_gain": CM_GAIN,
+        "tia_offset": TIA_OFFSET, "f_buffer": F_BUFFER, "f_tia": F_TIA, "vcm_out": VCM_BIAS + CM_ERROR,
+        "out_high": OUT_HIGH, "out_low": OUT_LOW, "comp_offset": 0.5e-3,
+    }
+    for name, value in expected.items():
+        print(f"fit: {name} = {parameters[name]:.6g}, expected {value:.6g}")
+        assert parameters[name] == pytest.approx(value, rel=0.01, abs=1e-15), name
+    assert parameters["buffer_k3"] == pytest.approx(BUFFER_K3, rel=0.01)
+    assert parameters["tia_k3"] == pytest.approx(TIA_K3, rel=0.01)
+    assert parameters["ipg"] == pytest.approx(IPG, abs=25e-9)
+    assert parameters["idd_on"] == pytest.approx(80e-6 + 100e-6 + 6e-6 + 9e-6, rel=1e-6)
+    assert parameters["idd_off"] == pytest.approx(1e-9, rel=1e-6)
+    assert extra["dac_dnl_lsb"] == pytest.approx(0, abs=1e-6)
+
+
+def test_swapped_sign_is_kept(tmp_path):
+    print("fit: outputs swapped, so the transimpedance must turn negative")
+    write_blocks(tmp_path)
+    table = fit.read_table(tmp_path / "tia_dc.txt", ("outp", "outn", "sum_p", "sum_n", "supply"))
+    write_table(tmp_path / "tia_dc.txt", ["i-sweep", "outp", "outn", "sum_p", "sum_n", "supply"],
+                [table["scale"], table["outn"], table["outp"], table["sum_p"], table["sum_n"], table["supply"]])
+    parameters, _ = fit.fit_folder(tmp_path, VDD)
+    assert parameters["rt_tia"] == pytest.approx(-RT_TIA, rel=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(1.70, 1.65), (1.65, 1.70)])
+def test_output_limits_take_the_worse_side(first, second):
+    print(f"fit: high limits {first} and {second}, low limits {first - 1.6:.2f} and {second - 1.6:.2f}")
+    drive = np.linspace(0, 16e-6, 9)
+    ramp = np.linspace(0.9, 2.0, 9)
+    up = {"outp": np.minimum(ramp, first), "outn": np.maximum(1.8 - ramp, second - 1.6)}
+    down = {"outp": np.maximum(1.8 - ramp, first - 1.6), "outn": np.minimum(ramp, second)}
+    assert len(drive) == len(ramp)
+    high, low = fit.output_limits(up, down)
+    assert high == pytest.approx(1.65)
+    assert low == pytest.approx(0.10)
+
+
+def test_output_limits_need_saturation():
+    print("fit: a swing sweep that stops short of the rails must raise")
+    ramp = np.linspace(0.9, 1.3, 9)
+    up = {"outp": ramp, "outn": 1.8 - ramp}
+    down = {"outp": 1.8 - ramp, "outn": ramp}
+    with pytest.raises(fit.FitError):
+        fit.output_limits(up, down)
+
+
+def test_output_limit_at_a_turning_point():
+    print("fit: an output that bottoms out and turns back gives its lowest value")
+    values = np.array([0.9, 0.8, 0.7, 0.6, 0.5, 0.4, 0.3, 0.2, 0.1, 0.093, 0.1, 0.12, 0.15])
+    assert fit.extreme(values, False) == pytest.approx(0.093)
+    assert fit.extreme(1.8 - values, True) == pytest.approx(1.8 - 0.093)
+
+
+@pytest.mark.parametrize("offset", [-1.1e-3, 0.7e-3])
+def test_comparator_offset_sign(tmp_path, offset):
+    print(f"fit: comparator offset {offset * 1e3:.1f} mV")
+    write_comparator(tmp_path / "comp_ramp.txt", offset)
+    ramp = fit.read_table(tmp_path / "comp_ramp.txt", ("diff", "q"))
+    result = fit.fit_comparator(ramp, VDD)
+    assert result["comp_offset"] == pytest.approx(offset, abs=0.15e-3)
+    assert result["comp_hysteresis"] == pytest.approx(0, abs=0.25e-3)
+
+
+def test_comparator_without_a_trip(tmp_path):
+    print("fit: an offset outside the ramp must raise")
+    write_comparator(tmp_path / "comp_ramp.txt", 5e-3)
+    with pytest.raises(fit.FitError):
+        fit.fit_comparator(fit.read_table(tmp_path / "comp_ramp.txt", ("diff", "q")), VDD)
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "nan", "short", "column", "codes"])
+def test_bad_input_raises(tmp_path, damage):
+    print(f"fit: block outputs with a {damage} input")
+    write_blocks(tmp_path)
+    if damage == "missing":
+        (tmp_path / "tia_ac.txt").unlink()
+    elif damage == "garbled":
+        with open(tmp_path / "buffer_dc.txt", "a") as table:
+            table.write("1.0 2.0 x 4.0 5.0 6.0 7.0\n")
+    elif damage == "nan":
+        text = (tmp_path / "bias_dc.txt").read_text().splitlines()
+        text[5] = text[5].rsplit(" ", 1)[0] + " nan"
+        (tmp_path / "bias_dc.txt").write_text("\n".join(text) + "\n")
+    elif damage == "short":
+        lines = (tmp_path / "buffer_ac.txt").read_text().splitlines()
+        (tmp_path / "buffer_ac.txt").write_text("\n".join(lines[:-1] + [lines[-1].rsplit(" ", 1)[0]]) + "\n")
+    elif damage == "column":
+        text = (tmp_path / "tia_dc.txt").read_text().replace("outn", "outx", 1)
+        (tmp_path / "tia_dc.txt").write_text(text)
+    elif damage == "codes":
+        lines = (tmp_path / "dac_codes.txt").read_text().splitlines()
+        lines[3], lines[4] = lines[4], lines[3]
+        (tmp_path / "dac_codes.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(fit.FitError):
+        fit.fit_folder(tmp_path, VDD)
+
+
+def test_missing_figure_in_log(tmp_path):
+    print("fit: a DAC log without its search figures must raise")
+    write_blocks(tmp_path)
+    (tmp_path / "dac.log").write_text("dac_off = 3e-10\n")
+    with pytest.raises(fit.FitError):
+        fit.fit_folder(tmp_path, VDD)

@@ -97,7 +97,7 @@ unless a row sets it. The run writes its own table to
 | transimpedance, whole circuit (kOhm) | 160 to 240 | 162.0 to 236.9 (197.9 at tt) | ss_cold_res_low and ff_hot_res_high | whole |
 | input noise at 100 kHz (pA/√Hz), stretch | ≤ 5 | 4.94 | ss_cold_res_low | noise |
 | logic bench failures, unknown outputs | 0, 0 | 0, 0 |  | logic |
-| model against transistors (%) | ≤ 3 | not built |  | model |
+| model against transistors (%) | ≤ 3 | 0.021 (model 236.88, transistors 236.93 kOhm) | ff_hot_res_high | model |
 | route violations, setup and hold slack | 0, ≥ 0, ≥ 0 | not built |  | flow |
 
 The project adds rows of its own that cover findings of the design review.
@@ -157,6 +157,49 @@ on metal4.
 differential current gain into a virtual ground at 100 kHz (nominal 2, because each summing
 node carries the full differential current). `signoff/ciia.toml` simulates the extracted
 core, with capacitance only, in every bench that includes the buffer.
+
+## Model
+
+`model/ciia_amp.va` is a Verilog-A model (module `ciia_core_va`, compiled by OpenVAF
+with `make model`) with the pins of the analog core `ciia_core`, so it stands where
+`xcore` stands and the calibration logic drives it through d_cosim. Its inputs are held
+near their pin voltage through the fitted common-mode and differential input
+resistances. The buffer's current gain, with its cubic bow and common-mode to
+differential gain, feeds a first pole, the trim DAC adds its six fitted bit weights and
+the half step while hold is low, and the TIA's transimpedance with its bow feeds a second
+pole. Each output is limited to its swing with rounded knees about the output common
+mode, and the comparator decision is a tanh of the output difference less the
+comparator's offset. Power-good follows en and the current in ibias, and the supply
+current is the sum of the blocks' own.
+
+The command bench `model` (`benches/model.py`) fits every parameter at the run's corner
+from block runs on transistors (`benches/model/`, with the extracted buffer core), which
+`model/fit.py` reads. It then measures the whole transistor circuit as the rt bench does,
+and runs the rt bench again with the fitted model in place of the core. The model's
+transimpedance therefore comes from the blocks alone (buffer gain times TIA
+transimpedance, less what the pins and the bow take), and the chain run serves only as
+the comparison.
+
+| Corner | Model (kOhm) | Transistors (kOhm) | Error (%) |
+|---|---|---|---|
+| tt | 197.86 | 197.90 | 0.018 |
+| ss_cold | 216.39 | 216.42 | 0.015 |
+| ff_hot | 177.33 | 177.37 | 0.021 |
+| ff_hot_res_high | 236.88 | 236.93 | 0.021 |
+| ss_cold_res_low | 161.99 | 162.02 | 0.015 |
+
+These figures come from `signoff sim signoff/ciia.toml model --corner C --samples 0`
+at each corner (extracted core, other blocks from their schematics). The project row
+`model_rt` holds the model's own transimpedance between 160 and 240 kOhm. The model's
+supply current is the sum of the blocks' own at the corner (202.8 uA at tt, which with
+the 5 uA of ibias gives 374 uW against the 387 uW of the whole bench). That 3 % gap has
+not been traced to a block.
+
+The long records run on the model with the logic in Icarus, outside CI, through
+`make records` (all five corners, or one with `CORNER=tt`). They cover calibration over
+the whole trim range and linearity over ±4 uA, with the transistor points beside the
+model's, and are kept in `doc/records/records.md` with their tables and plots, which
+need matplotlib.
 
 ## Building and testing
 
