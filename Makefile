@@ -98,19 +98,27 @@ crossings: netlists rtl layout
 	python3 benches/crossings.py --record doc/crossings.md
 
 # Run the curve benches at each corner and plot the datasheet's curves, outside CI
-# Every corner runs at icm 20 uA and 2 pF of wiring, at its own temperature.
+# Every corner runs at icm 20 uA and 2 pF of wiring, at its own temperature, and CMRR
+# runs its 16 mismatch samples at 1.62 V at tt and at its worst corner.
 DATASHEET_CORNERS := tt:27 ss_cold:-20 ff_hot:85 ff_hot_res_high:85 ss_cold_res_low:-20
 JOBS ?= 2
 datasheet: netlists rtl layout
 	@for entry in $(DATASHEET_CORNERS); do \
 	  corner=$${entry%%:*}; temp=$${entry#*:}; \
-	  for bench in rt ac cmrr noise whole; do \
+	  for bench in rt ac noise whole; do \
 	    signoff sim signoff/ciia.toml $$bench -j $(JOBS) --corner $$corner --samples 0 \
 	      --at curves=1 --at icm=2e-5 --at cwire=2e-12 --at temp=$$temp \
 	      --out build/datasheet/$$bench-$$corner > build/datasheet.$$bench-$$corner.log 2>&1 \
 	      || { tail -5 build/datasheet.$$bench-$$corner.log; exit 1; }; \
 	    echo "datasheet: $$bench at $$corner"; \
 	  done; \
+	done
+	@for corner in tt ss_cold_res_low; do \
+	  signoff sim signoff/ciia.toml cmrr -j $(JOBS) --corner $$corner --samples 16 \
+	    --at curves=1 --at icm=2e-5 --at cwire=2e-12 --at vdd=1.62 \
+	    --out build/datasheet/cmrr-$$corner > build/datasheet.cmrr-$$corner.log 2>&1 \
+	    || { tail -5 build/datasheet.cmrr-$$corner.log; exit 1; }; \
+	  echo "datasheet: cmrr at $$corner, 16 samples"; \
 	done
 	python3 doc/plots.py build/datasheet doc
 

@@ -74,8 +74,10 @@ echo "id_span_ua = $&id_span_ua"
 echo "rt_kohm = $&rt_kohm"
 if curves > 0
   let step = $level / 8
+  let stop = $level + $level / 16
   set step = "$&step"
-  dc vidiff -$level $level $step
+  set stop = "$&stop"
+  dc vidiff -$level $stop $step
   let vod = v(outp) - v(outn)
   let id = i(vsense_p) - i(vsense_n)
   wrdata rt_curve.txt id vod

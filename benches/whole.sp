@@ -45,6 +45,7 @@ meas tran id_pos avg id from = 24.5u to = 25u
 meas tran vod_neg avg vod from = 27.5u to = 28u
 meas tran id_neg avg id from = 27.5u to = 28u
 meas tran idd_avg avg supply_current from = 21u to = 22u
+meas tran idd_off avg supply_current from = 0.2u to = 0.9u
 let rt = (vod_pos - vod_neg) / (id_pos - id_neg)
 * Offset is the held output at balance over the transimpedance. The pin current at
 * balance comes from the pins' voltage offset through the arms, which the trim has
@@ -62,6 +63,8 @@ echo "offset_na = $&offset_na"
 echo "id_zero_na = $&id_zero_na"
 echo "rt_kohm = $&rt_kohm"
 echo "power_uw = $&power_uw"
+let powerdown_ua = idd_off * 1e6
+echo "powerdown_ua = $&powerdown_ua"
 if curves > 0
   let code = 32 * (v(xdut.t5) gt half) + 16 * (v(xdut.t4) gt half) + 8 * (v(xdut.t3) gt half) + 4 * (v(xdut.t2) gt half) + 2 * (v(xdut.t1) gt half) + (v(xdut.t0) gt half)
   let done_v = v(done)

@@ -46,20 +46,41 @@ def read_columns(path, count):
     return [table[:, 0]] + [table[:, 2 * k + 1] for k in range(count)]
 
 
-def find_curves(runs, bench, count, wanted):
-    """One curve a corner, from the runs whose parameters match the wanted ones."""
-    curves = {}
+def find_runs(runs, bench, count, wanted):
+    """Curves of the runs whose parameters match the wanted ones, by corner."""
+    found = {}
     for path in sorted(runs.glob(f"*/spec/{bench}/*/{bench}_curve.txt")):
         corner, params = parse_run(path.parent.name)
         if any(key not in params or abs(params[key] - value) > 1e-3 * abs(value) for key, value in wanted.items()):
             continue
-        if corner in curves:
-            raise CurveError(f"two {bench} runs at {corner} match {wanted}")
-        curves[corner] = read_columns(path, count)
+        found.setdefault(corner, []).append((params, read_columns(path, count)))
+    return found
+
+
+def find_curves(runs, bench, count, wanted):
+    """One curve a corner without mismatch, at every corner of the datasheet."""
+    curves = {}
+    for corner, entries in find_runs(runs, bench, count, wanted).items():
+        nominal = [columns for params, columns in entries if "sample" not in params]
+        if len(nominal) != 1:
+            raise CurveError(f"{len(nominal)} {bench} runs without mismatch at {corner} match {wanted}")
+        curves[corner] = nominal[0]
     missing = [corner for corner in CORNERS if corner not in curves]
     if missing:
         raise CurveError(f"no {bench} curve at {', '.join(missing)} under {runs}")
     return curves
+
+
+def find_samples(runs, bench, count, wanted, corners, samples):
+    """Every mismatch sample's curve at each of the given corners."""
+    found = find_runs(runs, bench, count, wanted)
+    chosen = {}
+    for corner in corners:
+        curves = [columns for params, columns in found.get(corner, []) if "sample" in params]
+        if len(curves) != samples:
+            raise CurveError(f"{len(curves)} {bench} samples at {corner}, expected {samples}")
+        chosen[corner] = curves
+    return chosen
 
 
 def finish(figure, axes, path):
@@ -87,14 +108,17 @@ def plot_transimpedance(curves, path):
     finish(figure, [gain, phase], path)
 
 
-def plot_cmrr(curves, path):
+def plot_cmrr(samples, path):
     figure, axes = plt.subplots(figsize=(6, 3.5))
-    for corner, (freq, cmrr_db, _dm) in curves.items():
-        axes.semilogx(freq, cmrr_db, color=COLOURS[corner], label=corner)
+    for corner, curves in samples.items():
+        for index, (freq, cmrr_db, _dm) in enumerate(curves):
+            axes.semilogx(freq, cmrr_db, color=COLOURS[corner], linewidth=0.6,
+                          label=f"{corner}, {len(curves)} samples" if index == 0 else None)
     axes.axhline(40, color="grey", linestyle=":", label="limit at 100 kHz")
+    axes.axvline(1e5, color="grey", linestyle=":")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("CMRR (dB)")
-    axes.set_title("CMRR without mismatch (nominal devices)")
+    axes.set_title("CMRR, fixed-seed mismatch samples at 1.62 V")
     axes.legend(fontsize=7)
     axes.grid(True, which="both", alpha=0.3)
     finish(figure, [axes], path)
@@ -160,7 +184,8 @@ def main():
     typical = {"icm": 2e-5, "cwire": 2e-12}
     try:
         plot_transimpedance(find_curves(args.runs, "ac", 2, typical), args.out / "plot_transimpedance.png")
-        plot_cmrr(find_curves(args.runs, "cmrr", 2, typical), args.out / "plot_cmrr.png")
+        plot_cmrr(find_samples(args.runs, "cmrr", 2, dict(typical, vdd=1.62), ["tt", "ss_cold_res_low"], 16),
+                  args.out / "plot_cmrr.png")
         plot_transfer(find_curves(args.runs, "rt", 2, typical), args.out / "plot_transfer.png")
         plot_calibration(find_curves(args.runs, "whole", 4, typical), args.out / "plot_calibration.png")
         plot_noise(find_curves(args.runs, "noise", 1, typical), args.out / "plot_noise.png")
