@@ -8,10 +8,12 @@ by a reviewer who had no part in it, added cases 13 to 15. A review of the first
 circuit at crossings beyond its corners, with other mismatch draws and with other
 source capacitances, added cases 16 to 24. A fresh review of the revised circuit,
 which ran it at skewed process corners at 1.62 V and both ends of the temperature
-range, added cases 25 to 28, which are still open. Each row gives the failing case,
-its severity, the fix, and the bench or run of this project that covers it. Where
-the covering part is not built yet, the row says so and the item stands in the
-pending list (``signoff/pending``).
+range, added cases 25 to 28, of which 25 and 26 stay open after three recorded
+attempts. A fresh review of the model, the logic flow, the datasheet curves and the
+narrower sensing pair added cases 29 onwards. Each row gives the failing case, its
+severity, the fix, and the bench or run of this project that covers it. Where the
+covering part is not built yet, the row says so and the item stands in the pending
+list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -223,7 +225,10 @@ pending list (``signoff/pending``).
      - DAC units on pfet_01v8_lvt (Vsg at ss and -20 C from 1.21 to 0.90 V), a wider
        cascode bias diode, and the supply detector's trip taken from the tightest
        headroom path. At the trip every DAC path keeps at least 56 mV. At ff_hot and
-       85 C the buffer's Iq source MPQ is still 12 mV short of saturation at the trip.
+       85 C the buffer's Iq source MPQ was then still 12 mV short of saturation at the
+       trip. The sensing pair and its replica went from W 40 to W 20, which lowers the
+       pins and G by about 50 mV, and every path is now saturated at every trip (lowest
+       12.7 mV, the CMFB tail at ss_cold_res_low and 85 C; MPQ 27 mV at ff_hot and 85 C).
      - ``headroom`` bench run by hand at every corner; ``make ramp-slow`` recorded in
        the failure notes (ss_cold with two samples of about 0.5 uA untrimmed offset,
        tt, ff_hot and ff_hot_res_high; ss_cold_res_low was not run).
@@ -234,9 +239,12 @@ pending list (``signoff/pending``).
        untrimmed). The trip also follows ibias (1.529 V at 3.5 uA, 1.681 V at 6.5 uA),
        and power-good falls again at 1.573 V, only about 50 mV below the lowest supply.
      - serious
-     - Open. A lower trip conflicts with the headroom at ss and -20 C (case 24), so the
-       threshold must come from a reference that does not follow ibias, and the buffer's
-       headroom at fs must be mended first (case 26).
+     - Out of reach with this detector after three recorded attempts (failure notes,
+       skewed process at the lowest supply). A detector mirror of four times the area
+       narrowed the spread (1.570 to 1.613 V) but lowered the trip at every corner, to
+       where MPQ leaves saturation at ff_hot and 85 C. The detector's trip spans 215 mV
+       over process and temperature against a window of about 180 mV, so the threshold
+       needs a reference with less spread than MOS thresholds (a bandgap).
      - Not covered in CI: fs is not among the locked corners. Listed in
        ``signoff/pending`` (``crossing_fs_low_supply``).
    * - 26
@@ -246,9 +254,14 @@ pending list (``signoff/pending``).
        16 samples. The whole circuit still calibrates (14.25 us, 32 nA), but its 4.5 uA of
        imbalance reaches the pins as only ±1.98 uA.
      - serious
-     - Open. A smaller level shift (so that G and the pins sit lower) or more headroom
-       for MPQ, then the supply detector set above the corrected dropout at fs and sf.
-     - Not covered in CI. Listed in ``signoff/pending`` (``crossing_fs_low_supply``).
+     - Partly mended, and out of reach after three recorded attempts (failure notes,
+       skewed process at the lowest supply). A narrower sensing pair lowers the pins,
+       but below W 20 its replica stops tracking and the common-gate current leaves the
+       4 to 8 uA row at the locked corners (8.04 uA at W 10, 9.93 uA at W 5). At W 20 the
+       pins sit at 0.90 V, and the common-gate current is 2.70 uA and the bandwidth with
+       10 pF 1.06 MHz at 85 C.
+     - Not covered in CI. Listed in ``signoff/pending`` (``crossing_fs_low_supply``)
+       with the best figures.
    * - 27
      - The headroom bench reads device values by their schematic names, so it stops on
        the extracted buffer, where devices are renumbered.
@@ -259,6 +272,8 @@ pending list (``signoff/pending``).
      - The pins leave the stated range of 0.56 to 0.81 V at the skewed corners: 0.43 V at
        sf, 1.62 V, -20 C, icm 10 uA, and 0.96 V at fs, 1.62 V, 85 C, icm 30 uA.
      - minor
-     - The pin table now states 0.43 to 0.96 V over the process corners. Holding the pins
-       inside a narrower range comes with the fix of case 26.
-     - Figures from ``signoff sim`` of the rt bench at those crossings.
+     - The pin table states the range over the process corners. With the pair at W 20
+       it is 0.40 V (sf, 1.62 V, -20 C, icm 10 uA) to 0.90 V (fs, 1.62 V, 85 C, icm
+       30 uA).
+     - Figures from ``signoff sim`` of the buffer bench at those crossings (extracted
+       core).

@@ -129,7 +129,8 @@ buffer was drawn.
    bounded above by the ``pg_supply_level`` row at ss_cold (1.591 V against 1.6 V on the
    ramp bench), so no margin can be added at the hot corners.
 
-   Margin of the tightest path at the detector's trip (DC sweep up, search state):
+   Margin of the tightest path at the detector's trip (DC sweep up, search state), with
+   the sensing pair at W 40:
 
    ============================  ======  ==========  ===============================
    Corner and temperature        Trip V  Margin mV   Tightest path
@@ -145,9 +146,31 @@ buffer was drawn.
    ff_hot, 85 C                  1.4125  -12         buffer Iq source (MPQ)
    ============================  ======  ==========  ===============================
 
-   The detector still trips 12 mV of Vds early for MPQ at ff_hot, and the search there
-   starts with the common-gate bias slightly short. The DAC paths keep 56 mV or more at
-   every trip.
+   The detector tripped 12 mV of Vds early for MPQ at ff_hot. The supply at which MPQ
+   saturates is set by the common-gate node G, which sits a Vgs of MN (with its body
+   effect) above the input pins, so the fix lowers the pins. The pins sit a Vsg of the
+   sensing pair below K, and K is fixed by the sinks and the level shifter, so a
+   narrower pair (and its replica MR1, which must keep the same current density) moves
+   the pins down without touching the tail's headroom. At W 40, 20, 10 and 5 (L 2) the
+   pins at ff_hot, 85 C and 1.42 V sat at 0.72, 0.67, 0.61 and 0.53 V, and MPQ's margin
+   there was -6, +35, +91 and +163 mV (schematic). Below W 20 the replica no longer
+   tracks, and the common-gate current leaves the 4 to 8 uA of the ``cg_quiescent`` row
+   (next note), so the pair is now W 20. With it, every path is saturated at every trip
+   (headroom bench, ``signoff sim ... headroom --schematic`` at each corner at -20, 27
+   and 85 C):
+
+   ============================  ======  ==========  ===============================
+   Corner and temperature        Trip V  Margin mV   Tightest path (MPQ's margin)
+   ============================  ======  ==========  ===============================
+   ss_cold, -20 C                1.5725  38.1        CMFB tail (193.5)
+   ss_cold, 85 C                 1.5125  17.0        CMFB tail (64.6)
+   ss_cold_res_low, 85 C         1.5025  12.7        CMFB tail (53.6)
+   tt, 85 C                      1.4725  20.5        CMFB tail (52.6)
+   ff_hot, 85 C                  1.4125  16.0        CMFB tail (27.3)
+   ff_hot_res_high, 85 C         1.4225  20.2        CMFB tail (38.5)
+   ============================  ======  ==========  ===============================
+
+   The other nine trips have more margin. The DAC paths keep 41 mV or more at every trip.
 
 Power-good that never rose at ff and -20 C
 ------------------------------------------
@@ -237,21 +260,49 @@ they share and the compensation placed beside the sinks, which took D to 45 fF a
 margin to 60.2 degrees. With the lag network the margin is 87.6 degrees extracted
 against 90.2 on the schematic (``signoff sim`` of loop_fvf at ss_cold).
 
-Skewed process at the lowest supply (open)
-------------------------------------------
+Skewed process at the lowest supply (open, three attempts)
+----------------------------------------------------------
 
 A review run at fs and 1.62 V found two failures that the locked corners do not reach.
-At 85 C and icm 30 uA the pins rise to 0.96 V, and the buffer's Iq source MPQ, which
-needs 1.74 V there, leaves saturation. The common-gate stages then carry 1.8 to 2.5 uA
-instead of 6 uA, the bandwidth with 10 pF of wiring falls to 0.85 MHz, and one of 16
-mismatch samples has 39.4 dB of CMRR. At -20 C the supply detector trips at 1.599 V
+At 85 C and icm 30 uA the pins rose to 0.96 V, and the buffer's Iq source MPQ, which
+needed 1.74 V there, left saturation. The common-gate stages then carried 1.8 to 2.5 uA
+instead of 6 uA, the bandwidth with 10 pF of wiring fell to 0.85 MHz, and one of 16
+mismatch samples had 39.4 dB of CMRR. At -20 C the supply detector trips at 1.599 V
 without mismatch and above 1.62 V in three of 16 samples, so five whole-circuit samples
 at 1.62 V never finish calibration. The two pull against each other, because the
-detector must trip above the buffer's dropout and below the lowest supply. No attempt
-has been made yet. The fix starts in the buffer (a smaller level shift, or more headroom
-for MPQ), after which the detector can take a threshold that does not follow ibias. The
-runs were ``signoff sim`` of the whole, buffer, ac, cmrr and headroom benches through a
-configuration that adds the fs and sf corners at 1.62 V.
+detector must trip above the buffer's dropout and below the lowest supply. The runs go
+through a configuration that adds an fs corner at 1.62 V with the resistors high
+(``fs_low``, written under build/ and including ``signoff/ciia.toml``), on the extracted
+core unless marked.
+
+1. Sensing pair and replica at W 10. At fs, 85 C, icm 30 uA the pins fell to 0.85 V,
+   the common-gate current rose to 3.97 uA and the bandwidth at 10 pF to 1.31 MHz. At
+   ff_hot and 85 C MPQ's margin at the trip went from -12 to +80 mV (schematic). But
+   the replica MR1 no longer tracks the pair over the corners, and at ss_cold, icm
+   10 uA, the common-gate current is 8.04 uA, over the 8 uA of the ``cg_quiescent`` row
+   (6.36 to 8.04 uA at the locked corners). Not kept.
+2. Sensing pair and replica at W 5. At fs and 85 C the common-gate current is 5.96 uA and
+   the bandwidth at 10 pF 1.59 MHz, which mends that half. At the locked corners the
+   common-gate current spreads to 7.1 to 9.93 uA (ss_cold, icm 10 uA), further over the
+   row. Not kept.
+3. With the pair at W 20, which is kept because it mends the detector margin at ff_hot
+   (previous note), the mirror pair of the detector that sets its trip (MPMON, MPCMP) was
+   drawn at four times the area (L 8) to narrow the trip's spread at fs and -20 C. The
+   ``bias_ramp`` bench there (schematic, 16 samples) gave 1.588 V without mismatch and
+   1.570 to 1.613 V with it (sigma 10 mV), against 1.627 V and 1.613 to 1.655 V (sigma
+   12 mV) before. The trip fell at every corner, though, and at ff_hot and 85 C it came
+   to 1.3825 V, where MPQ is 4.6 mV short of saturation and the CMFB tail has 4.5 mV
+   (headroom bench, schematic). Not kept.
+
+With the pair at W 20, fs at 85 C and icm 30 uA now gives 2.70 uA of common-gate current
+(against 1.77 uA before) and 1.06 MHz of bandwidth at 10 pF (0.85 MHz before), and fs
+at -20 C is unchanged. These are the best figures. The attempts show why the row is out
+of reach with this detector. Its trip spans about 1.41 V (ff, 85 C, DC sweep) to
+1.63 V (fs, -20 C, slow ramp) over process and temperature, 215 mV. With three sigma
+of mismatch it must stay below 1.62 V at fs and cold, while the amplifier needs up to
+1.40 V at ff and hot, a window of about 180 mV. A trip that fits needs a reference with
+less process and temperature spread than MOS thresholds give (a bandgap), which the
+architecture does not have.
 
 Offset figure that mixed in the pin current
 -------------------------------------------

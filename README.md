@@ -231,8 +231,9 @@ need matplotlib.
 ## Building and testing
 
 You need the SKY130 kit under `$PDK_ROOT`, xschem, Magic, KLayout, ngspice with d_cosim,
-Icarus Verilog, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool,
-which must be installed on the machine. Only a run whose last line reads SIGNOFF PASS is signed off.
+Icarus Verilog, OpenVAF, OpenROAD with Yosys and the OpenROAD flow scripts under
+`$FLOW_HOME`, Python 3 with NumPy and pytest (and matplotlib for the plots), and `signoff`,
+the project's sign-off tool, which must be installed on the machine. Only a run whose last line reads SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list
 (`signoff/pending`).
 
@@ -241,6 +242,11 @@ SIGNOFF OPEN means that everything that failed is on the pending list
 | `make` | netlists the leaf cells, compiles the logic, draws the buffer core and runs the whole-circuit bench at tt without mismatch, then prints its rows as a short table |
 | `make test` | what CI runs: builds everything, runs the unit tests, runs `signoff run` whole on `signoff/ciia.toml` and `signoff/ciia_buffer.toml`, prints `signoff/pending`, and ends with the verdict line of each configuration |
 | `make layout` | draws the buffer core into `build/layout/ciia_buffer.gds` |
+| `make model` | compiles the Verilog-A model into `build/model/ciia_amp.osdi` |
+| `make flow` | takes the calibration logic through the OpenROAD flow into `build/flow` and prints violations and slack |
+| `make records` | the model's long records at the five corners (`CORNER=tt` for one), outside CI, written to `doc/records/` |
+| `make datasheet` | the curve benches at the five corners, outside CI, and the datasheet's plots in `doc/` |
+| `python3 doc/characteristics.py build/signoff "RUN"` | writes the datasheet's table of characteristics from a `signoff run` of both configurations |
 | `make layout-png` | renders `doc/ciia_buffer_layout.png` from that GDS |
 | `make ramp-slow CORNER=ss_cold SAMPLES=0` | a 1 ms supply ramp with en high on the whole circuit, outside CI (record in `doc/failures.rst`) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI, recorded in `doc/crossings.md` |
@@ -249,5 +255,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list
 
 ## Documents
 
+- `doc/datasheet.md` is the user guide: pins, operating conditions, characteristics, calibration, power-down and curves.
+- `doc/records/records.md` holds the model's long records (calibration over the trim range, linearity).
 - `doc/design_review.rst` holds the review findings and the bench or run that covers each.
 - `doc/failures.rst` holds the design failures met so far, with their causes and fixes.
