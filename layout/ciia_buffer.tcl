@@ -302,7 +302,7 @@ set top_bias_pmos {
         {XMPCB  sky130_fd_pr__pfet_01v8_lvt 1 4 1  vdd vb_pcas vb_pcas}
     }
     pbias_b {
-        {XMPQ   sky130_fd_pr__pfet_01v8_lvt 8 4 6  vdd ib_buf G}
+        {XMPQ   sky130_fd_pr__pfet_01v8_lvt 7.7 4 6  vdd ib_buf G}
         {XMPREF sky130_fd_pr__pfet_01v8_lvt 8 4 5  vdd ib_buf ib_buf}
         {XMPN   sky130_fd_pr__pfet_01v8_lvt 8 4 5  vdd ib_buf nbc}
         {XMPNC  sky130_fd_pr__pfet_01v8_lvt 8 4 2  vdd ib_buf vb_ncas}
@@ -312,11 +312,11 @@ set top_bias_pmos {
 # Sensing pair and replica in their own well on K
 set pair {
     pair {
-        {XDPA   sky130_fd_pr__pfet_01v8_lvt 5 2 1 K K K}
-        {XM1    sky130_fd_pr__pfet_01v8_lvt 5 2 4 K inp pd}
-        {XMR1   sky130_fd_pr__pfet_01v8_lvt 5 2 4 K B B}
-        {XM2    sky130_fd_pr__pfet_01v8_lvt 5 2 4 K inn pd}
-        {XDPB   sky130_fd_pr__pfet_01v8_lvt 5 2 1 K K K}
+        {XDPA   sky130_fd_pr__pfet_01v8_lvt 2.5 2 1 K K K}
+        {XM1    sky130_fd_pr__pfet_01v8_lvt 2.5 2 4 K inp pd}
+        {XMR1   sky130_fd_pr__pfet_01v8_lvt 2.5 2 4 K B B}
+        {XM2    sky130_fd_pr__pfet_01v8_lvt 2.5 2 4 K inn pd}
+        {XDPB   sky130_fd_pr__pfet_01v8_lvt 2.5 2 1 K K K}
     }
 }
 

@@ -6,7 +6,7 @@ from schematic import Sheet, mim, mos, poly
 # Device sizes, as in the layout
 DEVICES = {
     "MPL": mos("pfet_01v8_lvt", 4, 96, 12),
-    "MPQ": mos("pfet_01v8_lvt", 4, 48, 6),
+    "MPQ": mos("pfet_01v8_lvt", 4, 46.2, 6),
     "MPT": mos("pfet_01v8_lvt", 4, 120, 15),
     "CINP": mim(12, 12),
     "CINN": mim(12, 12),
@@ -40,10 +40,10 @@ DEVICES = {
     "MF2A": mos("nfet_01v8_lvt", 4, 12, 1),
     "MF2BC": mos("nfet_01v8_lvt", 1, 12, 1),
     "MF2B": mos("nfet_01v8_lvt", 4, 12, 1),
-    "M1": mos("pfet_01v8_lvt", 2, 20, 1),
-    "M2": mos("pfet_01v8_lvt", 2, 20, 1),
+    "M1": mos("pfet_01v8_lvt", 2, 10, 1),
+    "M2": mos("pfet_01v8_lvt", 2, 10, 1),
     "MNPD": mos("nfet_01v8_lvt", 4, 5, 1),
-    "MR1": mos("pfet_01v8_lvt", 2, 20, 1),
+    "MR1": mos("pfet_01v8_lvt", 2, 10, 1),
     "MNR": mos("nfet_01v8_lvt", 1, 20, 1),
     "MNS": mos("nfet_01v8_lvt", 8, 22, 11),
     "MLA": mos("nfet_01v8_lvt", 1, 20, 1),
@@ -93,8 +93,9 @@ for x in (330, 530, 730):
     wire("ib_buf", (x, -780), (x, -720))
 wire("ib_buf", (270, -720), (730, -720))
 label("ib_buf", 270, -720, right=False)
-note("MPL: 12 uA, the gm of MLA at this current sets the kk pole", -560, -850)
-note("MPQ: Iq, 6 uA through MNR, copied by MN1 and MN2", -560, -825)
+note("MPL: 12 uA, the gm of MLA at this current sets the kk pole", -560, -875)
+note("MPQ: Iq, 5.8 uA through MNR, copied by MN1 and MN2;", -560, -850)
+note("46.2 wide, because Iq follows the MPQ to MNS ratio fivefold", -560, -825)
 note("MPT: tail 15 uA, pair 2 x 5 uA and MR1 5 uA", -560, -800)
 
 # Draw the input buses and capacitors
@@ -129,7 +130,7 @@ wire("G", w["G"], (1680, -180))
 mn2_drain = w["D"]
 body_label(w)
 note("MN1, MN2: gm/ID near 20", 1130, -300)
-note("at 6 uA for the input pole", 1130, -275)
+note("at 5 to 6.5 uA for the input pole", 1130, -275)
 
 # Route G from MPQ to the common-gate stages and the replica
 wire("G", mpq_drain, (570, -180), (1680, -180))
@@ -215,7 +216,7 @@ wire("K", w["B"], (1190, 400), (1190, 370), w["S"])
 wire("inn", w["G"], (1130, 100))
 wire("pd", w["D"], (1170, 480))
 wire("pd", (1020, 480), (1170, 480))
-note("M1, M2, MR1: 20/2 at 5 uA, narrow so that", 860, 240)
+note("M1, M2, MR1: 10/2 at 5 uA, narrow so that", 860, 240)
 note("Vsg sets the pins low, wells on K", 860, 265)
 w = place("MNPD", 1100, 620, {"D": "pd", "G": "pd", "S": "vss", "B": "vss"})
 wire("pd", (1120, 480), w["D"])
