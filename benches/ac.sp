@@ -19,9 +19,13 @@ vt0 t0 0 0
 
 * Amplifier, sensor and loads
 xdut vdd 0 inp inn outp outn ibias en clk cmp pg en_i clk_i hold t0 t1 t2 t3 t4 t5 ciia_core
-xsensor pin_p pin_n idiff ciia_bridge icm={icm} cwire={cwire}
+* The wiring sits on the amplifier's side of the sense sources, so the curve's current
+* includes what the wiring takes and its roll-off matches the bandwidth figure.
+xsensor pin_p pin_n idiff ciia_bridge icm={icm} cwire=0
 vsense_p pin_p inp 0
 vsense_n pin_n inn 0
+cwire_p inp 0 {cwire}
+cwire_n inn 0 {cwire}
 vidiff idiff 0 0
 cload_p outp 0 2p
 cload_n outn 0 2p

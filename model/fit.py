@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+DAC_STEP = 62.5e-9
 FULL_SCALE = 4e-6
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
@@ -195,6 +196,13 @@ def fit_dac(codes, search):
     solution, *_ = np.linalg.lstsq(design, half_difference, rcond=None)
     result = {"dac_zero": solution[0]}
     result.update({f"dac_w{k}": solution[1 + k] for k in range(6)})
+
+    # Refuse a DAC that the search could not use, so that a broken one fails the bench
+    for k in range(6):
+        nominal = DAC_STEP * 2 ** k
+        if not 0.5 * nominal <= result[f"dac_w{k}"] <= 2 * nominal:
+            raise FitError(f"DAC bit {k} weighs {result[f'dac_w{k}'] * 1e9:.4g} nA, "
+                           f"outside half to twice its {nominal * 1e9:.4g} nA")
     result["dac_half"] = 0.5 * (search["dac_search_p"] - search["dac_search_n"]) - half_difference[63]
     result["dac_dnl_lsb"] = float(np.max(np.abs(np.diff(half_difference) / (np.ptp(half_difference) / 63) - 1)))
     result["idd_dac"] = float(np.mean(codes["supply"]))

@@ -213,3 +213,19 @@ def test_missing_figure_in_log(tmp_path):
     (tmp_path / "dac.log").write_text("dac_off = 3e-10\n")
     with pytest.raises(fit.FitError):
         fit.fit_folder(tmp_path, VDD)
+
+
+@pytest.mark.parametrize("damage", ["dead", "swapped"])
+def test_broken_dac_raises(tmp_path, damage):
+    print(f"fit: DAC table {damage}")
+    write_blocks(tmp_path)
+    codes = np.arange(64)
+    if damage == "dead":
+        difference = DAC_ZERO + 0 * codes
+    else:
+        swapped = (codes & 0b001111) | ((codes & 0b010000) << 1) | ((codes & 0b100000) >> 1)
+        difference = DAC_ZERO + STEP * swapped
+    write_table(tmp_path / "dac_codes.txt", ["code", "ip", "in", "supply"],
+                [codes, difference, -difference, 6e-6 + 0 * codes])
+    with pytest.raises(fit.FitError):
+        fit.fit_folder(tmp_path, VDD)
