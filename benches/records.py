@@ -6,7 +6,6 @@ import csv
 import importlib.util
 import json
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -117,17 +116,10 @@ wrdata linearity_ramp.txt id vod
 
 
 def run(folder, name, text):
-    (folder / f"{name}.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise RecordError(f"ngspice failed on {folder / name}.sp")
-    for line in log.splitlines():
-        if re.match(r"^Error", line) or re.search(r"\bfailed\b|aborted|timestep too small", line, re.IGNORECASE):
-            if not line.startswith("Warning"):
-                raise RecordError(f"{name}: {line.strip()}")
-    return log
+    try:
+        return model_bench.run_deck(folder, name, text)
+    except model_bench.BenchError as error:
+        raise RecordError(str(error)) from error
 
 
 def figure(log, name):

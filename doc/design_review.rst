@@ -226,9 +226,9 @@ list (``signoff/pending``).
        cascode bias diode, and the supply detector's trip taken from the tightest
        headroom path. At the trip every DAC path keeps at least 56 mV. At ff_hot and
        85 C the buffer's Iq source MPQ was then still 12 mV short of saturation at the
-       trip. The sensing pair and its replica went from W 40 to W 20, which lowers the
-       pins and G by about 50 mV, and every path is now saturated at every trip (lowest
-       12.7 mV, the CMFB tail at ss_cold_res_low and 85 C; MPQ 27 mV at ff_hot and 85 C).
+       trip. The sensing pair and its replica went from W 40 to W 10 and MPQ to W 46.2,
+       which lowers the pins and G by about 110 mV, and every path is now saturated at
+       every trip (case 29).
      - ``headroom`` bench run by hand at every corner; ``make ramp-slow`` recorded in
        the failure notes (ss_cold with two samples of about 0.5 uA untrimmed offset,
        tt, ff_hot and ff_hot_res_high; ss_cold_res_low was not run).
@@ -257,9 +257,9 @@ list (``signoff/pending``).
      - Partly mended, and out of reach after three recorded attempts (failure notes,
        skewed process at the lowest supply). A narrower sensing pair lowers the pins,
        but below W 20 its replica stops tracking and the common-gate current leaves the
-       4 to 8 uA row at the locked corners (8.04 uA at W 10, 9.93 uA at W 5). At W 20 the
-       pins sit at 0.90 V, and the common-gate current is 2.70 uA and the bandwidth with
-       10 pF 1.06 MHz at 85 C.
+       4 to 8 uA row at the locked corners (8.04 uA at W 10, 9.93 uA at W 5) unless MPQ is
+       re-centred. With the pair at W 10 and MPQ at W 46.2 the pins sit at 0.85 V, and
+       the common-gate current is 3.37 uA and the bandwidth with 10 pF 1.21 MHz at 85 C.
      - Not covered in CI. Listed in ``signoff/pending`` (``crossing_fs_low_supply``)
        with the best figures.
    * - 27
@@ -272,8 +272,50 @@ list (``signoff/pending``).
      - The pins leave the stated range of 0.56 to 0.81 V at the skewed corners: 0.43 V at
        sf, 1.62 V, -20 C, icm 10 uA, and 0.96 V at fs, 1.62 V, 85 C, icm 30 uA.
      - minor
-     - The pin table states the range over the process corners. With the pair at W 20
-       it is 0.40 V (sf, 1.62 V, -20 C, icm 10 uA) to 0.90 V (fs, 1.62 V, 85 C, icm
+     - The pin table states the range over the process corners. With the pair at W 10
+       it is 0.35 V (sf, 1.62 V, -20 C, icm 10 uA) to 0.85 V (fs, 1.62 V, 85 C, icm
        30 uA).
      - Figures from ``signoff sim`` of the buffer bench at those crossings (extracted
        core).
+   * - 29
+     - At ff_hot, 85 C and icm 30 uA the supply detector trips at 1.4125 V, where the
+       Iq source MPQ is 40.9 mV short of saturation with the pair at W 20 (74.6 mV at
+       W 40), and the common-gate current at 1.42 V is 3.57 uA, below the 4 uA of the
+       ``cg_quiescent`` row. The earlier check had run at the corner's own 10 uA only.
+     - serious
+     - Pair and replica at W 10, MPQ at W 46.2 so that the common-gate current stays
+       centred (5.07 to 6.52 uA). MPQ now has 13.0 mV at that trip, and every path is
+       saturated at every trip at icm 10 and 30 uA (lowest 12.7 mV).
+     - ``headroom`` bench by hand at each corner, -20, 27 and 85 C, icm 10 and 30 uA
+       (failure notes, calibration at a supply where the amplifier does not work). It
+       is not a CI row, because it reads devices by their schematic names.
+   * - 30
+     - The pending row on the detector margin still gave the 12 mV of the first check.
+     - minor
+     - The row is removed, as the margin is met (case 29).
+     - ``signoff/pending``.
+   * - 31
+     - The datasheet's transimpedance curve divided Vod by the current through the sense
+       sources, with the wiring on the bridge's side, so the current that the wiring
+       takes was divided out. At tt its -3 dB point read 3.516 MHz at 0, 2 and 10 pF,
+       against 3.51, 3.23 and 1.93 MHz in the bandwidth figure.
+     - minor
+     - The ac bench puts the wiring on the amplifier's side of the sense sources. The
+       curve then reads 3.55, 3.35 and 1.88 MHz. The rest of the difference is the
+       share of the injected current that the bridge arms take, which the bandwidth
+       figure counts and the curve does not. The bandwidth figure is unchanged.
+     - ``make datasheet``; ``signoff sim`` of ac at tt with curves=1.
+   * - 32
+     - The DAC fit of the model accepted a dead DAC (all weights 0, DNL not a number) and
+       one with bits 4 and 5 swapped (DNL 32 LSB), and the model rows still passed.
+     - minor
+     - The fit refuses any bit weight outside half to twice its nominal 62.5 nA times
+       2 to the bit, so the model bench fails on such a DAC.
+     - ``tests/test_fit.py`` (dead and swapped DAC tables).
+   * - 33
+     - signoff labels the model bench's rows "on the schematic", although model_rt comes
+       from the Verilog-A model.
+     - minor
+     - A tool fault. The pending row ``netlist_label`` says so, and the README and the
+       datasheet mark the figures by their source.
+     - ``signoff/pending``.

@@ -146,31 +146,49 @@ buffer was drawn.
    ff_hot, 85 C                  1.4125  -12         buffer Iq source (MPQ)
    ============================  ======  ==========  ===============================
 
-   The detector tripped 12 mV of Vds early for MPQ at ff_hot. The supply at which MPQ
-   saturates is set by the common-gate node G, which sits a Vgs of MN (with its body
-   effect) above the input pins, so the fix lowers the pins. The pins sit a Vsg of the
-   sensing pair below K, and K is fixed by the sinks and the level shifter, so a
-   narrower pair (and its replica MR1, which must keep the same current density) moves
-   the pins down without touching the tail's headroom. At W 40, 20, 10 and 5 (L 2) the
-   pins at ff_hot, 85 C and 1.42 V sat at 0.72, 0.67, 0.61 and 0.53 V, and MPQ's margin
-   there was -6, +35, +91 and +163 mV (schematic). Below W 20 the replica no longer
-   tracks, and the common-gate current leaves the 4 to 8 uA of the ``cg_quiescent`` row
-   (next note), so the pair is now W 20. With it, every path is saturated at every trip
-   (headroom bench, ``signoff sim ... headroom --schematic`` at each corner at -20, 27
-   and 85 C):
+   The detector tripped 12 mV of Vds early for MPQ at ff_hot, at the corner's 10 uA of
+   common-mode current, and a later review found it 74.6 mV short at 30 uA (MPQ saturates
+   at 1.522 V there, against a trip of 1.4125 V). The supply at which MPQ saturates is set
+   by the common-gate node G, which sits a Vgs of MN (with its body effect) above the input
+   pins, so the fix lowers the pins. The pins sit a Vsg of the sensing pair below K, and K
+   is fixed by the sinks and the level shifter, so a narrower pair (and its replica MR1,
+   which must keep the same current density) moves the pins down without touching the
+   tail's headroom. MPQ's margin at the trip at ff_hot and 85 C, and the common-gate
+   current (``cg_quiescent`` row, 4 to 8 uA) over the locked corners, were:
+
+   ======================  ===============  ===============  ======================
+   Pair and replica        MPQ, icm 10 uA   MPQ, icm 30 uA   Common-gate current
+   ======================  ===============  ===============  ======================
+   W 40                    -12.3 mV         -74.6 mV         5.71 to 6.59 uA
+   W 20                    +27.3 mV         -40.9 mV         5.97 to 7.07 uA
+   W 10                    +80.0 mV         +4.1 mV          6.36 to 8.04 uA
+   W 5                     +163 mV          +72.9 mV         7.1 to 9.93 uA
+   W 10, MPQ at W 46.2     +97.6 mV         +13.0 mV         5.07 to 6.52 uA
+   ======================  ===============  ===============  ======================
+
+   Below W 20 the replica no longer tracks the pair, and the common-gate current rises
+   over the row at ss_cold. It follows the ratio of MPQ to MNS about five times over
+   (MPQ 6 % narrower took it down by 30 %), so MPQ at W 46.2 instead of 48 centres it
+   again. That design is kept. Every path is saturated at every trip, at each corner, at
+   -20, 27 and 85 C and at icm 10 and 30 uA (30 runs of ``signoff sim ... headroom
+   --schematic``, DC sweep up in the search state):
 
    ============================  ======  ==========  ===============================
-   Corner and temperature        Trip V  Margin mV   Tightest path (MPQ's margin)
+   Corner, temperature, icm      Trip V  Margin mV   Tightest path (MPQ's margin)
    ============================  ======  ==========  ===============================
-   ss_cold, -20 C                1.5725  38.1        CMFB tail (193.5)
-   ss_cold, 85 C                 1.5125  17.0        CMFB tail (64.6)
-   ss_cold_res_low, 85 C         1.5025  12.7        CMFB tail (53.6)
-   tt, 85 C                      1.4725  20.5        CMFB tail (52.6)
-   ff_hot, 85 C                  1.4125  16.0        CMFB tail (27.3)
-   ff_hot_res_high, 85 C         1.4225  20.2        CMFB tail (38.5)
+   ss_cold, -20 C, 30 uA         1.5725  38.1        CMFB tail (259.0)
+   ss_cold, 85 C, 30 uA          1.5125  17.0        CMFB tail (138.0)
+   ss_cold_res_low, 85 C, 30 uA  1.5025  12.7        CMFB tail (125.3)
+   tt, 85 C, 30 uA               1.4725  20.5        CMFB tail (83.3)
+   ff_hot, 85 C, 10 uA           1.4125  16.0        CMFB tail (97.6)
+   ff_hot, 85 C, 30 uA           1.4125  13.0        MPQ
+   ff_hot_res_high, 85 C, 30 uA  1.4225  20.2        CMFB tail (23.2)
    ============================  ======  ==========  ===============================
 
-   The other nine trips have more margin. The DAC paths keep 41 mV or more at every trip.
+   The other 23 trips have more margin, and the DAC paths keep 56 mV or more at every
+   trip. The margins come from the headroom bench, which reads devices by their schematic
+   names and so runs on the schematic. The common-gate currents come from the buffer bench
+   on the extracted core at icm 10 and 30 uA (four or five locked corners).
 
 Power-good that never rose at ff and -20 C
 ------------------------------------------
@@ -285,19 +303,21 @@ core unless marked.
    the bandwidth at 10 pF 1.59 MHz, which mends that half. At the locked corners the
    common-gate current spreads to 7.1 to 9.93 uA (ss_cold, icm 10 uA), further over the
    row. Not kept.
-3. With the pair at W 20, which is kept because it mends the detector margin at ff_hot
-   (previous note), the mirror pair of the detector that sets its trip (MPMON, MPCMP) was
-   drawn at four times the area (L 8) to narrow the trip's spread at fs and -20 C. The
+3. With the pair at W 20, which mended the detector margin at ff_hot at the time, the
+   mirror pair of the detector that sets its trip (MPMON, MPCMP) was drawn at four
+   times the area (L 8) to narrow the trip's spread at fs and -20 C. The
    ``bias_ramp`` bench there (schematic, 16 samples) gave 1.588 V without mismatch and
    1.570 to 1.613 V with it (sigma 10 mV), against 1.627 V and 1.613 to 1.655 V (sigma
    12 mV) before. The trip fell at every corner, though, and at ff_hot and 85 C it came
    to 1.3825 V, where MPQ is 4.6 mV short of saturation and the CMFB tail has 4.5 mV
    (headroom bench, schematic). Not kept.
 
-With the pair at W 20, fs at 85 C and icm 30 uA now gives 2.70 uA of common-gate current
-(against 1.77 uA before) and 1.06 MHz of bandwidth at 10 pF (0.85 MHz before), and fs
-at -20 C is unchanged. These are the best figures. The attempts show why the row is out
-of reach with this detector. Its trip spans about 1.41 V (ff, 85 C, DC sweep) to
+The design that is kept has the pair at W 10 and MPQ at W 46.2 (note on calibration at
+a supply where the amplifier does not work). At fs, 85 C and icm 30 uA the pins sit at
+0.85 V, the common-gate current is 3.37 uA (1.77 uA at W 40, 2.70 uA at W 20) and the
+bandwidth at 10 pF is 1.21 MHz (0.85 and 1.06 MHz). At fs and -20 C the detector is
+unchanged. These are the best figures. The attempts show why the row is out of reach
+with this detector. Its trip spans about 1.41 V (ff, 85 C, DC sweep) to
 1.63 V (fs, -20 C, slow ramp) over process and temperature, 215 mV. With three sigma
 of mismatch it must stay below 1.62 V at fs and cold, while the amplifier needs up to
 1.40 V at ff and hot, a window of about 180 mV. A trip that fits needs a reference with

@@ -152,7 +152,7 @@ def plot_calibration(curves, path):
         output.plot(time * 1e6, vod, color=COLOURS[corner], label=corner, linewidth=0.8)
         code.step(time * 1e6, trim, color=COLOURS[corner], where="post", linewidth=0.8)
     output.set_ylabel("Vod (V)")
-    output.set_ylim(-0.9, 0.9)
+    output.set_ylim(-1.0, 1.0)
     output.legend(fontsize=7)
     output.grid(True, alpha=0.3)
     code.set_ylabel("trim code")

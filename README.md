@@ -29,7 +29,7 @@ and Icarus.
 | Pin | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| inp, inn | current in | sensor inputs, low impedance, held near 0.56 to 0.81 V at the locked corners and 0.43 to 0.96 V at the skewed ones; 10 to 30 uA of common-mode current each, ±2 uA of signal; 0 to 10 pF of source capacitance each; bridge balanced from en rising until done |
+| inp, inn | current in | sensor inputs, low impedance, held near 0.50 to 0.71 V at the locked corners and 0.35 to 0.85 V at the skewed ones; 10 to 30 uA of common-mode current each, ±2 uA of signal; 0 to 10 pF of source capacitance each; bridge balanced from en rising until done |
 | outp, outn | voltage out | common mode vdd/2, ±0.4 V each, for 2 pF each |
 | ibias | current in | 5 uA from vdd |
 | en | logic in | high enables the bias and starts calibration; low powers down and resets the logic; may be tied to vdd, because calibration then starts once the supply passes 1.43 to 1.59 V |

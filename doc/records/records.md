@@ -18,11 +18,11 @@ You can rerun one corner with `make records CORNER=tt`.
 
 | Corner | Codes reached | Trimmed pin offsets (uA) | Worst trimmed residual (nA) | Runs beyond the span | Their worst residual (nA) | Longest calibration (us) | INL, model (nA) | INL, transistors (nA) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 64 of 64 | -1.99 to 1.99 | 31.4 | 20 | 375 | 13.25 | 0.06 | 0.06 |
-| ss_cold | 64 of 64 | -1.99 to 1.99 | 31.6 | 18 | 327 | 13.25 | 0.15 | 0.15 |
-| ff_hot | 64 of 64 | -2.00 to 2.00 | 31.4 | 24 | 466 | 13.25 | 0.24 | 0.20 |
-| ff_hot_res_high | 64 of 64 | -2.00 to 2.00 | 31.4 | 24 | 466 | 13.25 | 0.24 | 0.19 |
-| ss_cold_res_low | 64 of 64 | -1.99 to 1.99 | 31.6 | 18 | 327 | 13.25 | 0.14 | 0.13 |
+| tt | 64 of 64 | -2.02 to 2.02 | 36.1 | 22 | 448 | 13.25 | 0.04 | 0.04 |
+| ss_cold | 64 of 64 | -2.01 to 2.01 | 31.6 | 20 | 383 | 13.25 | 0.10 | 0.10 |
+| ff_hot | 64 of 64 | -2.01 to 2.01 | 31.4 | 28 | 583 | 13.25 | 0.29 | 0.24 |
+| ff_hot_res_high | 64 of 64 | -2.01 to 2.01 | 31.4 | 28 | 583 | 13.25 | 0.29 | 0.23 |
+| ss_cold_res_low | 64 of 64 | -2.01 to 2.01 | 31.6 | 20 | 383 | 13.25 | 0.08 | 0.08 |
 
 ![Calibration at tt](calibration_tt.png)
 ![Linearity at tt](linearity_tt.png)
