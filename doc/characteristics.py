@@ -92,9 +92,9 @@ def number(value):
 def table(runs, label):
     values = {config: read_values(runs / config / "spec" / "values.csv") for config in ("ciia", "ciia_buffer")}
     lines = [
-        f"Figures from {label}. Minimum and maximum are taken over the five corners, every",
-        "condition of the row and every mismatch sample, and typical is the median at tt",
-        "without mismatch.",
+        f"Figures from {label}.",
+        "Minimum and maximum are taken over the five corners, every condition of the row and",
+        "every mismatch sample, and typical is the median at tt without mismatch.",
         "",
         "| Parameter | Conditions | Min | Typ | Max | Unit | Source |",
         "|---|---|---|---|---|---|---|",

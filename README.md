@@ -72,66 +72,75 @@ tail and its common-gate stages) leaves saturation, so the search never runs bel
 
 The buffer core is drawn, and every bench that holds it simulates its extracted netlist
 (capacitance only). The bias cell, TIA, DAC and comparator are still simulated from
-their schematics, with junction areas and estimated wire loads. So every figure below
-is marked "extracted core" and comes from the `signoff run` of `signoff/ciia.toml` that
-`make test` makes, on a clean clone, at the five corners tt, ss_cold, ff_hot,
-ff_hot_res_high and ss_cold_res_low and, where a row is set so, at icm of 10 and 30 uA,
-at 0 and 10 pF of sensor wiring and at -20, 27 and 85 C. CMRR and offset are the worst
-of 16 fixed-seed mismatch samples at 1.62 V, at tt in the locked rows and at the other
-four corners in the project's rows. The sensor model puts 2 pF of wiring on each input
-unless a row sets it. The run writes its own table to
+their schematics, with junction areas and estimated wire loads. Every figure below comes
+from the `signoff run` that `make test` made in the clean-clone CI run of commit fbf0177
+(2026-12-23), at the five corners tt, ss_cold, ff_hot, ff_hot_res_high and
+ss_cold_res_low and, where a row is set so, at icm of 10 and 30 uA, at 0 and 10 pF of
+sensor wiring and at -20, 27 and 85 C. CMRR and offset are the worst of 16 fixed-seed
+mismatch samples at 1.62 V, at tt in the locked rows and at the other four corners in
+the project's rows. The sensor model puts 2 pF of wiring on each input unless a row sets
+it. The source column says whether a figure comes from transistors with the extracted
+core, from schematics alone (rows whose bench holds no drawn block), from the Verilog-A
+model or from the logic. signoff itself prints every row of this configuration as "on the
+schematic" (pending row ``netlist_label``). The run writes its own table to
 `build/signoff/ciia/spec/table.md`.
 
-| Row | Limit | Worst, extracted core | Where | Bench |
-|---|---|---|---|---|
-| transimpedance (kOhm) | 160 to 240 | 162.0 to 236.9 | ss_cold_res_low and ff_hot_res_high | rt |
-| bandwidth (MHz) | ≥ 1 | 2.39 | ff_hot_res_high, icm 10 uA | ac |
-| phase margin, differential (deg) | ≥ 55 | 68.4 | ff_hot | loop_dm |
-| phase margin, CMFB (deg) | ≥ 55 | 60.7 | ff_hot | loop_cmfb |
-| phase margin, separation (deg) | ≥ 55 | 82.5 | ff_hot, icm 10 uA | loop_sep |
-| start-up (us) | ≤ 6 | 3.23 | ss_cold | startup |
-| CMRR at 100 kHz, tt (dB) | ≥ 40 | 44.8 | icm 10 uA, sample 7 | cmrr |
-| offset after calibration, tt (nA) | ≤ 200 | 31.4 | sample 12 | whole |
-| calibration time (us) | ≤ 20 | 14.25 | every corner | whole |
-| power at tt, 1.8 V (uW) | ≤ 500 | 387 | tt | whole |
-| transimpedance, whole circuit (kOhm) | 160 to 240 | 162.0 to 236.9 (197.9 at tt) | ss_cold_res_low and ff_hot_res_high | whole |
-| input noise at 100 kHz (pA/√Hz), stretch | ≤ 5 | 4.94 | ss_cold_res_low | noise |
-| logic bench failures, unknown outputs | 0, 0 | 0, 0 |  | logic |
-| model against transistors (%) | ≤ 3 | 0.021 (model 236.88, transistors 236.93 kOhm) | ff_hot_res_high | model |
-| route violations, setup and hold slack (ns) | 0, ≥ 0, ≥ 0 | 0, 449.09, 0.109 (routed logic, see Logic flow) | setup at slow, hold at fast | flow |
+| Row | Limit | Worst | Where | Bench | Source |
+|---|---|---|---|---|---|
+| transimpedance (kOhm) | 160 to 240 | 161.85 to 236.75 (197.7 at tt) | ss_cold_res_low and ff_hot_res_high | rt | extracted core |
+| bandwidth (MHz) | ≥ 1 | 2.36 | ff_hot_res_high, icm 30 uA | ac | extracted core |
+| phase margin, differential (deg) | ≥ 55 | 68.4 | ff_hot | loop_dm | extracted core |
+| phase margin, CMFB (deg) | ≥ 55 | 60.7 | ff_hot | loop_cmfb | extracted core |
+| phase margin, separation (deg) | ≥ 55 | 85.9 | ff_hot, icm 10 uA | loop_sep | extracted core |
+| start-up (us) | ≤ 6 | 3.23 | ss_cold | startup | extracted core |
+| CMRR at 100 kHz, tt (dB) | ≥ 40 | 44.1 | icm 10 uA, sample 16 | cmrr | extracted core |
+| offset after calibration, tt (nA) | ≤ 200 | 33.0 | sample 10 | whole | extracted core |
+| calibration time (us) | ≤ 20 | 14.25 | every corner | whole | extracted core |
+| power at tt, 1.8 V (uW) | ≤ 500 | 380 | tt | whole | extracted core |
+| transimpedance, whole circuit (kOhm) | 160 to 240 | 161.85 to 236.76 (197.66 at tt) | ss_cold_res_low and ff_hot_res_high | whole | extracted core |
+| input noise at 100 kHz (pA/√Hz), stretch | ≤ 5 | 4.96 | ss_cold_res_low | noise | extracted core |
+| logic bench failures, unknown outputs | 0, 0 | 0, 0 |  | logic | RTL in Icarus |
+| model against transistors (%) | ≤ 3 | 0.028 (model 177.19, transistors 177.24 kOhm) | ff_hot | model | model against extracted core |
+| route violations, setup and hold slack (ns) | 0, ≥ 0, ≥ 0 | 0, 449.09, 0.109 | setup at slow, hold at fast | flow | routed logic |
 
 The project adds rows of its own that cover findings of the design review.
 
-| Row | Limit | Worst, extracted core | Where | Bench |
-|---|---|---|---|---|
-| CMRR at 100 kHz, other corners (dB) | ≥ 40 | 43.8 | ss_cold_res_low, icm 10 uA, sample 7 | cmrr |
-| offset after calibration, other corners (nA) | ≤ 200 | 44.6 | ss_cold_res_low, sample 5 | whole |
-| separation phase margin, 0 and 10 pF (deg) | ≥ 55 | 69.5 | ss_cold_res_low, 10 pF, icm 10 uA | loop_sep |
-| level shifter phase margin (deg) | ≥ 55 | 87.6 | ss_cold, icm 30 uA | loop_fvf |
-| level shifter phase margin, 0 and 10 pF (deg) | ≥ 55 | 66.8 | ss_cold, 0 pF, icm 30 uA | loop_fvf |
-| bandwidth, 0 and 10 pF (MHz) | ≥ 1.35 | 1.55 | ff_hot_res_high, 10 pF, icm 10 uA | ac |
-| offset after calibration, 0 and 10 pF (nA) | ≤ 200 | 33.1 | ff_hot_res_high, 0 pF | whole |
-| calibration time, 0 and 10 pF (us) | ≤ 20 | 14.25 | every corner | whole |
-| calibration time, -20 to 85 C (us) | ≤ 20 | 14.25 | every corner | whole |
-| calibration after a supply ramp with en high (us) | ≤ 20 | 13.25 | ss_cold | startup |
-| trim span at the input (uA) | ≥ 3.6 | 3.937 | ss_cold | dac |
-| trim step at the input (nA) | 56.25 to 68.75 | 62.49 to 62.56 | every corner | dac |
-| common-gate quiescent current (uA) | 4 to 8 | 5.71 to 6.59 | every corner | buffer |
-| power-good supply level on a slow ramp (V) | 1.4 to 1.6 | 1.426 to 1.591 | every corner | bias_ramp |
-| ibias at which power-good falls, -20 to 85 C (uA) | 0.25 to 3.5 | 0.55 to 1.63 | every corner | bias_ramp |
-| buffer core current gain at 100 kHz (A/A) | 1.8 to 2.2 | 1.982 to 1.990 | every corner | buffer_gain (`signoff/ciia_buffer.toml`) |
+| Row | Limit | Worst | Where | Bench | Source |
+|---|---|---|---|---|---|
+| CMRR at 100 kHz, other corners (dB) | ≥ 40 | 43.0 | ss_cold, icm 10 uA, sample 16 | cmrr | extracted core |
+| offset after calibration, other corners (nA) | ≤ 200 | 49.9 | ss_cold, sample 8 | whole | extracted core |
+| separation phase margin, 0 and 10 pF (deg) | ≥ 55 | 70.9 | ss_cold_res_low, 10 pF, icm 10 uA | loop_sep | extracted core |
+| level shifter phase margin (deg) | ≥ 55 | 85.1 | ss_cold, icm 30 uA | loop_fvf | extracted core |
+| level shifter phase margin, 0 and 10 pF (deg) | ≥ 55 | 64.0 | ss_cold, 0 pF, icm 30 uA | loop_fvf | extracted core |
+| bandwidth, 0 and 10 pF (MHz) | ≥ 1.35 | 1.49 | ff_hot_res_high, 10 pF, icm 10 uA | ac | extracted core |
+| offset after calibration, 0 and 10 pF (nA) | ≤ 200 | 33.1 | ff_hot_res_high, 0 pF | whole | extracted core |
+| calibration time, 0 and 10 pF (us) | ≤ 20 | 14.25 | every corner | whole | extracted core |
+| calibration time, -20 to 85 C (us) | ≤ 20 | 14.25 | every corner | whole | extracted core |
+| calibration after a supply ramp with en high (us) | ≤ 20 | 13.25 | ss_cold | startup | extracted core |
+| trim span at the input (uA) | ≥ 3.6 | 3.937 | ss_cold | dac | schematic |
+| trim step at the input (nA) | 56.25 to 68.75 | 62.49 to 62.56 | every corner | dac | schematic |
+| common-gate quiescent current (uA) | 4 to 8 | 5.07 to 6.52 | every corner | buffer | extracted core |
+| power-good supply level on a slow ramp (V) | 1.4 to 1.6 | 1.426 to 1.591 | every corner | bias_ramp | schematic |
+| ibias at which power-good falls, -20 to 85 C (uA) | 0.25 to 3.5 | 0.55 to 1.63 | every corner | bias_ramp | schematic |
+| model transimpedance (kOhm) | 160 to 240 | 161.82 to 236.69 | ss_cold_res_low and ff_hot_res_high | model | model |
+| buffer core current gain at 100 kHz (A/A) | 1.8 to 2.2 | 1.980 to 1.988 | every corner | buffer_gain (`signoff/ciia_buffer.toml`) | extracted core |
 
-The drawn core passes DRC in the kit's KLayout deck and in Magic, and LVS matches its
-schematic. Both configurations ran on a clean clone with an empty HOME through
-`.ci/run`: `signoff/ciia.toml` ended SIGNOFF OPEN with 29 of 33 rows met and the four
-model and flow rows pending, and `signoff/ciia_buffer.toml` ended SIGNOFF PASS. Every
-planted fault was caught.
+The drawn core passes DRC in the kit's KLayout deck and LVS matches its schematic. Both
+configurations ran on a clean clone with an empty HOME through `.ci/run` (17 minutes on
+8 cores): `signoff/ciia.toml` ended SIGNOFF PASS with 34 of 34 rows met and its four
+planted faults caught (inverted comparator decision in the logic, common-gate gates on a
+fixed bias in the drawn core, and Rf at half length twice, caught by the transimpedance
+row and by the model's transimpedance row), and `signoff/ciia_buffer.toml` ended SIGNOFF
+PASS with its two planted faults caught by LVS (common-gate gates on a fixed bias in the
+schematic alone, and a swapped centroid unit in the layout).
 
 The noise row is a `.noise` estimate of the calibrated amplifier, because ngspice has no
 periodic noise analysis. The aim of 46 dB of CMRR in every sample is not reached (worst
-43.8 dB at ss_cold_res_low). Figures at crossings beyond the locked corners are in `doc/crossings.md`
-(`make crossings`). The skewed process corners at 1.62 V still fail (design review cases
-25 and 26, listed in `signoff/pending`).
+43.0 dB at ss_cold). Figures at crossings beyond the locked corners are in
+`doc/crossings.md` (`make crossings`, run before the sensing pair went to W 10, so its
+buffer figures are those of the earlier design). The skewed process corner fs at 1.62 V
+still fails, out of reach after three recorded attempts (design review cases 25 and 26,
+listed in `signoff/pending` with the best figures).
 
 ## Layout
 
@@ -179,8 +188,8 @@ minimum RC.
 | slow | ss_100C_1v60 | 449.09 | 0.582 |
 | fast | ff_n40C_1v95 | 449.64 | 0.109 |
 
-These figures come from `signoff sim signoff/ciia.toml flow -j 1`, which also found no
-detailed-route violations. Setup slack is set by the comparator decision, which
+These figures come from the flow bench in the clean-clone CI run of commit fbf0177,
+which also found no detailed-route violations. Setup slack is set by the comparator decision, which
 `flow/constraint.sdc` launches 50 ns after the falling clock edge that strobes the
 comparator. en and pg only reset the logic, and the release is synchronised by two
 flip-flops, so they are timed for recovery and not for removal.
@@ -209,18 +218,18 @@ the comparison.
 
 | Corner | Model (kOhm) | Transistors (kOhm) | Error (%) |
 |---|---|---|---|
-| tt | 197.86 | 197.90 | 0.018 |
-| ss_cold | 216.39 | 216.42 | 0.015 |
-| ff_hot | 177.33 | 177.37 | 0.021 |
-| ff_hot_res_high | 236.88 | 236.93 | 0.021 |
-| ss_cold_res_low | 161.99 | 162.02 | 0.015 |
+| tt | 197.61 | 197.66 | 0.023 |
+| ss_cold | 216.16 | 216.20 | 0.019 |
+| ff_hot | 177.19 | 177.24 | 0.028 |
+| ff_hot_res_high | 236.69 | 236.76 | 0.026 |
+| ss_cold_res_low | 161.82 | 161.85 | 0.019 |
 
-These figures come from `signoff sim signoff/ciia.toml model --corner C --samples 0`
-at each corner (extracted core, other blocks from their schematics). The project row
-`model_rt` holds the model's own transimpedance between 160 and 240 kOhm. The model's
-supply current is the sum of the blocks' own at the corner (202.8 uA at tt, which with
-the 5 uA of ibias gives 374 uW against the 387 uW of the whole bench). That 3 % gap has
-not been traced to a block.
+These figures come from the model bench in the clean-clone CI run of commit fbf0177
+(extracted core, other blocks from their schematics). The project row `model_rt` holds
+the model's own transimpedance between 160 and 240 kOhm. The model's supply current is
+the sum of the blocks' own at the corner (198.9 uA at tt, which with the 5 uA of ibias
+gives 367 uW against the 380 uW of the whole bench). That 3 % gap has not been traced to
+a block.
 
 The long records run on the model with the logic in Icarus, outside CI, through
 `make records` (all five corners, or one with `CORNER=tt`). They cover calibration over
