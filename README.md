@@ -137,8 +137,8 @@ schematic alone, and a swapped centroid unit in the layout).
 The noise row is a `.noise` estimate of the calibrated amplifier, because ngspice has no
 periodic noise analysis. The aim of 46 dB of CMRR in every sample is not reached (worst
 43.0 dB at ss_cold). Figures at crossings beyond the locked corners are in
-`doc/crossings.md` (`make crossings`, run before the sensing pair went to W 10, so its
-buffer figures are those of the earlier design). The skewed process corner fs at 1.62 V
+`doc/crossings.md` (`make crossings`, run on 2026-12-23 on commit 52c509e), where every
+row that the benches print is met. The skewed process corner fs at 1.62 V
 still fails, out of reach after three recorded attempts (design review cases 25 and 26,
 listed in `signoff/pending` with the best figures).
 

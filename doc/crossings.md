@@ -59,130 +59,130 @@ row pg_reference, met on the schematic: 0.701251 uA (at least 0.25, at most 3.5)
 ## buffer (buffer)
 
 ```
-buffer ss_hot_low icm=1e-05: vin_v=0.65386, ibuffer_ua=86.001, ibias_cell_ua=14.194, gain=0.99535, gain_sum_n=-0.99535, iq_ua=6.3798, iq_mismatch_ua=2.7129e-11
-buffer ss_hot_low icm=3e-05: vin_v=0.75182, ibuffer_ua=80.683, ibias_cell_ua=14.194, gain=0.99172, gain_sum_n=-0.99172, iq_ua=5.524, iq_mismatch_ua=5.4144e-11
-row cg_quiescent, met on the schematic: 5.52398 uA (at least 4, at most 8) at ss_hot_low icm=3e-05; 2 values from 5.524 to 6.3798
-buffer ff_cold_high icm=1e-05: vin_v=0.65011, ibuffer_ua=90.507, ibias_cell_ua=15.544, gain=0.99641, gain_sum_n=-0.99641, iq_ua=6.7238, iq_mismatch_ua=-7.7461e-11
-buffer ff_cold_high icm=3e-05: vin_v=0.7273, ibuffer_ua=86.837, ibias_cell_ua=15.544, gain=0.9931, gain_sum_n=-0.99311, iq_ua=6.1227, iq_mismatch_ua=1.4154e-10
-row cg_quiescent, met on the schematic: 6.72379 uA (at least 4, at most 8) at ff_cold_high icm=1e-05; 2 values from 6.1227 to 6.7238
-buffer ff_hot_low icm=1e-05: vin_v=0.7222, ibuffer_ua=84.521, ibias_cell_ua=14.673, gain=0.99439, gain_sum_n=-0.9944, iq_ua=5.9573, iq_mismatch_ua=-2.5498e-10
-buffer ff_hot_low icm=3e-05: vin_v=0.81627, ibuffer_ua=79.134, ibias_cell_ua=14.673, gain=0.9909, gain_sum_n=-0.9909, iq_ua=5.0891, iq_mismatch_ua=2.4217e-11
-row cg_quiescent, met on the schematic: 5.08906 uA (at least 4, at most 8) at ff_hot_low icm=3e-05; 2 values from 5.0891 to 5.9573
-buffer sf_typical icm=1e-05: vin_v=0.46406, ibuffer_ua=91.824, ibias_cell_ua=14.995, gain=0.99531, gain_sum_n=-0.99531, iq_ua=7.2308, iq_mismatch_ua=9.5698e-11
-buffer sf_typical icm=3e-05: vin_v=0.55888, ibuffer_ua=87.335, ibias_cell_ua=14.995, gain=0.9916, gain_sum_n=-0.9916, iq_ua=6.4966, iq_mismatch_ua=3.3684e-11
-row cg_quiescent, met on the schematic: 7.23076 uA (at least 4, at most 8) at sf_typical icm=1e-05; 2 values from 6.4966 to 7.2308
-buffer fs_typical icm=1e-05: vin_v=0.83143, ibuffer_ua=82.345, ibias_cell_ua=14.726, gain=0.99363, gain_sum_n=-0.99363, iq_ua=5.5224, iq_mismatch_ua=-6.1372e-11
-buffer fs_typical icm=3e-05: vin_v=0.91117, ibuffer_ua=77.558, ibias_cell_ua=14.726, gain=0.98979, gain_sum_n=-0.98979, iq_ua=4.7508, iq_mismatch_ua=8.7671e-11
-row cg_quiescent, met on the schematic: 4.75075 uA (at least 4, at most 8) at fs_typical icm=3e-05; 2 values from 4.7508 to 5.5224
-buffer ff_hot_low_res_low icm=1e-05: vin_v=0.7222, ibuffer_ua=84.521, ibias_cell_ua=14.912, gain=0.99439, gain_sum_n=-0.9944, iq_ua=5.9573, iq_mismatch_ua=-4.4008e-11
-buffer ff_hot_low_res_low icm=3e-05: vin_v=0.81627, ibuffer_ua=79.134, ibias_cell_ua=14.912, gain=0.9909, gain_sum_n=-0.9909, iq_ua=5.0891, iq_mismatch_ua=1.3273e-10
-row cg_quiescent, met on the schematic: 5.08906 uA (at least 4, at most 8) at ff_hot_low_res_low icm=3e-05; 2 values from 5.0891 to 5.9573
+buffer ss_hot_low icm=1e-05: vin_v=0.54734, ibuffer_ua=84.825, ibias_cell_ua=14.194, gain=0.99478, gain_sum_n=-0.99478, iq_ua=6.2162, iq_mismatch_ua=7.4733e-11
+buffer ss_hot_low icm=3e-05: vin_v=0.6524, ibuffer_ua=78.514, ibias_cell_ua=14.194, gain=0.9903, gain_sum_n=-0.9903, iq_ua=5.191, iq_mismatch_ua=-8.8161e-11
+row cg_quiescent, met on the schematic: 5.19097 uA (at least 4, at most 8) at ss_hot_low icm=3e-05; 2 values from 5.191 to 6.2162
+buffer ff_cold_high icm=1e-05: vin_v=0.56295, ibuffer_ua=86.596, ibias_cell_ua=15.544, gain=0.99572, gain_sum_n=-0.99572, iq_ua=6.1068, iq_mismatch_ua=1.2663e-11
+buffer ff_cold_high icm=3e-05: vin_v=0.64508, ibuffer_ua=81.753, ibias_cell_ua=15.544, gain=0.99148, gain_sum_n=-0.99148, iq_ua=5.3105, iq_mismatch_ua=-7.9713e-11
+row cg_quiescent, met on the schematic: 5.31051 uA (at least 4, at most 8) at ff_cold_high icm=3e-05; 2 values from 5.3105 to 6.1068
+buffer ff_hot_low icm=1e-05: vin_v=0.60793, ibuffer_ua=82.178, ibias_cell_ua=14.673, gain=0.99384, gain_sum_n=-0.99384, iq_ua=5.5968, iq_mismatch_ua=3.1383e-12
+buffer ff_hot_low icm=3e-05: vin_v=0.71056, ibuffer_ua=76.322, ibias_cell_ua=14.673, gain=0.9896, gain_sum_n=-0.9896, iq_ua=4.6404, iq_mismatch_ua=1.2523e-10
+row cg_quiescent, met on the schematic: 4.64037 uA (at least 4, at most 8) at ff_hot_low icm=3e-05; 2 values from 4.6404 to 5.5968
+buffer sf_typical icm=1e-05: vin_v=0.37488, ibuffer_ua=89.882, ibias_cell_ua=14.995, gain=0.99382, gain_sum_n=-0.99382, iq_ua=6.9428, iq_mismatch_ua=-4.784e-12
+buffer sf_typical icm=3e-05: vin_v=0.47433, ibuffer_ua=83.774, ibias_cell_ua=14.995, gain=0.98889, gain_sum_n=-0.98889, iq_ua=5.9387, iq_mismatch_ua=-1.5453e-10
+row cg_quiescent, met on the schematic: 6.94275 uA (at least 4, at most 8) at sf_typical icm=1e-05; 2 values from 5.9387 to 6.9428
+buffer fs_typical icm=1e-05: vin_v=0.725, ibuffer_ua=78.763, ibias_cell_ua=14.726, gain=0.9928, gain_sum_n=-0.9928, iq_ua=4.9543, iq_mismatch_ua=4.0005e-12
+buffer fs_typical icm=3e-05: vin_v=0.81244, ibuffer_ua=74.119, ibias_cell_ua=14.726, gain=0.98823, gain_sum_n=-0.98823, iq_ua=4.197, iq_mismatch_ua=1.3569e-11
+row cg_quiescent, met on the schematic: 4.19702 uA (at least 4, at most 8) at fs_typical icm=3e-05; 2 values from 4.197 to 4.9543
+buffer ff_hot_low_res_low icm=1e-05: vin_v=0.60793, ibuffer_ua=82.178, ibias_cell_ua=14.912, gain=0.99384, gain_sum_n=-0.99384, iq_ua=5.5968, iq_mismatch_ua=-1.4393e-10
+buffer ff_hot_low_res_low icm=3e-05: vin_v=0.71056, ibuffer_ua=76.322, ibias_cell_ua=14.912, gain=0.9896, gain_sum_n=-0.9896, iq_ua=4.6404, iq_mismatch_ua=7.2047e-11
+row cg_quiescent, met on the schematic: 4.64037 uA (at least 4, at most 8) at ff_hot_low_res_low icm=3e-05; 2 values from 4.6404 to 5.5968
 ```
 
 ## loop_sep (buffer)
 
 ```
-loop_sep ss_hot_low icm=1e-05: gain_10hz_db=17.69, ugf_mhz=2.354, pm_deg=91.09
-loop_sep ss_hot_low icm=3e-05: gain_10hz_db=13.94, ugf_mhz=2.987, pm_deg=105.48
-loop_sep ss_hot_low cwire=0 icm=1e-05: gain_10hz_db=17.69, ugf_mhz=5.375, pm_deg=104.51
-loop_sep ss_hot_low cwire=0 icm=3e-05: gain_10hz_db=13.94, ugf_mhz=7.15, pm_deg=116.54
-loop_sep ss_hot_low cwire=1e-11 icm=1e-05: gain_10hz_db=17.69, ugf_mhz=0.9445, pm_deg=76.78
-loop_sep ss_hot_low cwire=1e-11 icm=3e-05: gain_10hz_db=13.94, ugf_mhz=1.159, pm_deg=88.64
-row pm_separation, met on the schematic: 91.09 deg (at least 55) at ss_hot_low icm=1e-05; 2 values from 91.09 to 105.48
-row pm_separation_source, met on the schematic: 76.78 deg (at least 55) at ss_hot_low cwire=1e-11 icm=1e-05; 4 values from 76.78 to 116.54
-loop_sep ff_cold_high icm=1e-05: gain_10hz_db=19.86, ugf_mhz=2.871, pm_deg=83.48
-loop_sep ff_cold_high icm=3e-05: gain_10hz_db=17.39, ugf_mhz=3.866, pm_deg=94.63
-loop_sep ff_cold_high cwire=0 icm=1e-05: gain_10hz_db=19.86, ugf_mhz=6.398, pm_deg=102.07
-loop_sep ff_cold_high cwire=0 icm=3e-05: gain_10hz_db=17.39, ugf_mhz=9.29, pm_deg=111.64
-loop_sep ff_cold_high cwire=1e-11 icm=1e-05: gain_10hz_db=19.86, ugf_mhz=1.222, pm_deg=68.88
-loop_sep ff_cold_high cwire=1e-11 icm=3e-05: gain_10hz_db=17.39, ugf_mhz=1.565, pm_deg=76.38
-row pm_separation, met on the schematic: 83.48 deg (at least 55) at ff_cold_high icm=1e-05; 2 values from 83.48 to 94.63
-row pm_separation_source, met on the schematic: 68.88 deg (at least 55) at ff_cold_high cwire=1e-11 icm=1e-05; 4 values from 68.88 to 111.64
-loop_sep ff_hot_low icm=1e-05: gain_10hz_db=17.38, ugf_mhz=2.332, pm_deg=92.38
-loop_sep ff_hot_low icm=3e-05: gain_10hz_db=13.43, ugf_mhz=2.949, pm_deg=108.04
-loop_sep ff_hot_low cwire=0 icm=1e-05: gain_10hz_db=17.38, ugf_mhz=5.583, pm_deg=105.15
-loop_sep ff_hot_low cwire=0 icm=3e-05: gain_10hz_db=13.43, ugf_mhz=7.475, pm_deg=118.03
-loop_sep ff_hot_low cwire=1e-11 icm=1e-05: gain_10hz_db=17.38, ugf_mhz=0.9115, pm_deg=77.88
-loop_sep ff_hot_low cwire=1e-11 icm=3e-05: gain_10hz_db=13.43, ugf_mhz=1.115, pm_deg=91.03
-row pm_separation, met on the schematic: 92.38 deg (at least 55) at ff_hot_low icm=1e-05; 2 values from 92.38 to 108.04
-row pm_separation_source, met on the schematic: 77.88 deg (at least 55) at ff_hot_low cwire=1e-11 icm=1e-05; 4 values from 77.88 to 118.03
-loop_sep sf_typical icm=1e-05: gain_10hz_db=19.28, ugf_mhz=2.721, pm_deg=91.26
-loop_sep sf_typical icm=3e-05: gain_10hz_db=16.77, ugf_mhz=3.795, pm_deg=100.38
-loop_sep sf_typical cwire=0 icm=1e-05: gain_10hz_db=19.28, ugf_mhz=6.092, pm_deg=105.03
-loop_sep sf_typical cwire=0 icm=3e-05: gain_10hz_db=16.77, ugf_mhz=9.247, pm_deg=111.12
-loop_sep sf_typical cwire=1e-11 icm=1e-05: gain_10hz_db=19.28, ugf_mhz=1.079, pm_deg=76.54
-loop_sep sf_typical cwire=1e-11 icm=3e-05: gain_10hz_db=16.77, ugf_mhz=1.404, pm_deg=85.34
-row pm_separation, met on the schematic: 91.26 deg (at least 55) at sf_typical icm=1e-05; 2 values from 91.26 to 100.38
-row pm_separation_source, met on the schematic: 76.54 deg (at least 55) at sf_typical cwire=1e-11 icm=1e-05; 4 values from 76.54 to 111.12
-loop_sep fs_typical icm=1e-05: gain_10hz_db=17.67, ugf_mhz=2.458, pm_deg=83.64
-loop_sep fs_typical icm=3e-05: gain_10hz_db=14.06, ugf_mhz=3.065, pm_deg=99.9
-loop_sep fs_typical cwire=0 icm=1e-05: gain_10hz_db=17.67, ugf_mhz=5.457, pm_deg=102.38
-loop_sep fs_typical cwire=0 icm=3e-05: gain_10hz_db=14.06, ugf_mhz=7.054, pm_deg=118.09
-loop_sep fs_typical cwire=1e-11 icm=1e-05: gain_10hz_db=17.67, ugf_mhz=1.061, pm_deg=70.49
-loop_sep fs_typical cwire=1e-11 icm=3e-05: gain_10hz_db=14.06, ugf_mhz=1.309, pm_deg=80.72
-row pm_separation, met on the schematic: 83.64 deg (at least 55) at fs_typical icm=1e-05; 2 values from 83.64 to 99.9
-row pm_separation_source, met on the schematic: 70.49 deg (at least 55) at fs_typical cwire=1e-11 icm=1e-05; 4 values from 70.49 to 118.09
-loop_sep ff_hot_low_res_low icm=1e-05: gain_10hz_db=17.38, ugf_mhz=2.295, pm_deg=84.42
-loop_sep ff_hot_low_res_low icm=3e-05: gain_10hz_db=13.43, ugf_mhz=2.759, pm_deg=101.97
-loop_sep ff_hot_low_res_low cwire=0 icm=1e-05: gain_10hz_db=17.38, ugf_mhz=4.992, pm_deg=103.36
-loop_sep ff_hot_low_res_low cwire=0 icm=3e-05: gain_10hz_db=13.43, ugf_mhz=6.01, pm_deg=120.89
-loop_sep ff_hot_low_res_low cwire=1e-11 icm=1e-05: gain_10hz_db=17.38, ugf_mhz=0.9966, pm_deg=71.09
-loop_sep ff_hot_low_res_low cwire=1e-11 icm=3e-05: gain_10hz_db=13.43, ugf_mhz=1.205, pm_deg=82.32
-row pm_separation, met on the schematic: 84.42 deg (at least 55) at ff_hot_low_res_low icm=1e-05; 2 values from 84.42 to 101.97
-row pm_separation_source, met on the schematic: 71.09 deg (at least 55) at ff_hot_low_res_low cwire=1e-11 icm=1e-05; 4 values from 71.09 to 120.89
+loop_sep ss_hot_low icm=1e-05: gain_10hz_db=16.75, ugf_mhz=2.105, pm_deg=93.48
+loop_sep ss_hot_low icm=3e-05: gain_10hz_db=14.26, ugf_mhz=2.782, pm_deg=105.1
+loop_sep ss_hot_low cwire=0 icm=1e-05: gain_10hz_db=16.75, ugf_mhz=4.014, pm_deg=110.13
+loop_sep ss_hot_low cwire=0 icm=3e-05: gain_10hz_db=14.26, ugf_mhz=5.726, pm_deg=120.37
+loop_sep ss_hot_low cwire=1e-11 icm=1e-05: gain_10hz_db=16.75, ugf_mhz=0.9195, pm_deg=78.11
+loop_sep ss_hot_low cwire=1e-11 icm=3e-05: gain_10hz_db=14.26, ugf_mhz=1.153, pm_deg=87.5
+row pm_separation, met on the schematic: 93.48 deg (at least 55) at ss_hot_low icm=1e-05; 2 values from 93.48 to 105.1
+row pm_separation_source, met on the schematic: 78.11 deg (at least 55) at ss_hot_low cwire=1e-11 icm=1e-05; 4 values from 78.11 to 120.37
+loop_sep ff_cold_high icm=1e-05: gain_10hz_db=18.73, ugf_mhz=2.6, pm_deg=85.42
+loop_sep ff_cold_high icm=3e-05: gain_10hz_db=17.13, ugf_mhz=3.6, pm_deg=95.72
+loop_sep ff_cold_high cwire=0 icm=1e-05: gain_10hz_db=18.73, ugf_mhz=4.904, pm_deg=106.2
+loop_sep ff_cold_high cwire=0 icm=3e-05: gain_10hz_db=17.13, ugf_mhz=7.607, pm_deg=116.36
+loop_sep ff_cold_high cwire=1e-11 icm=1e-05: gain_10hz_db=18.73, ugf_mhz=1.187, pm_deg=70.07
+loop_sep ff_cold_high cwire=1e-11 icm=3e-05: gain_10hz_db=17.13, ugf_mhz=1.545, pm_deg=76.5
+row pm_separation, met on the schematic: 85.42 deg (at least 55) at ff_cold_high icm=1e-05; 2 values from 85.42 to 95.72
+row pm_separation_source, met on the schematic: 70.07 deg (at least 55) at ff_cold_high cwire=1e-11 icm=1e-05; 4 values from 70.07 to 116.36
+loop_sep ff_hot_low icm=1e-05: gain_10hz_db=16.37, ugf_mhz=2.088, pm_deg=94.87
+loop_sep ff_hot_low icm=3e-05: gain_10hz_db=14.4, ugf_mhz=2.842, pm_deg=105.19
+loop_sep ff_hot_low cwire=0 icm=1e-05: gain_10hz_db=16.37, ugf_mhz=4.183, pm_deg=111.43
+loop_sep ff_hot_low cwire=0 icm=3e-05: gain_10hz_db=14.4, ugf_mhz=6.228, pm_deg=120
+loop_sep ff_hot_low cwire=1e-11 icm=1e-05: gain_10hz_db=16.37, ugf_mhz=0.8843, pm_deg=79.29
+loop_sep ff_hot_low cwire=1e-11 icm=3e-05: gain_10hz_db=14.4, ugf_mhz=1.132, pm_deg=88.06
+row pm_separation, met on the schematic: 94.87 deg (at least 55) at ff_hot_low icm=1e-05; 2 values from 94.87 to 105.19
+row pm_separation_source, met on the schematic: 79.29 deg (at least 55) at ff_hot_low cwire=1e-11 icm=1e-05; 4 values from 79.29 to 120
+loop_sep sf_typical icm=1e-05: gain_10hz_db=17.81, ugf_mhz=2.334, pm_deg=95.17
+loop_sep sf_typical icm=3e-05: gain_10hz_db=16.41, ugf_mhz=3.433, pm_deg=102.74
+loop_sep sf_typical cwire=0 icm=1e-05: gain_10hz_db=17.81, ugf_mhz=4.272, pm_deg=111.9
+loop_sep sf_typical cwire=0 icm=3e-05: gain_10hz_db=16.41, ugf_mhz=7.296, pm_deg=117.67
+loop_sep sf_typical cwire=1e-11 icm=1e-05: gain_10hz_db=17.81, ugf_mhz=1.029, pm_deg=78.81
+loop_sep sf_typical cwire=1e-11 icm=3e-05: gain_10hz_db=16.41, ugf_mhz=1.369, pm_deg=86.01
+row pm_separation, met on the schematic: 95.17 deg (at least 55) at sf_typical icm=1e-05; 2 values from 95.17 to 102.74
+row pm_separation_source, met on the schematic: 78.81 deg (at least 55) at sf_typical cwire=1e-11 icm=1e-05; 4 values from 78.81 to 117.67
+loop_sep fs_typical icm=1e-05: gain_10hz_db=17.47, ugf_mhz=2.284, pm_deg=83.9
+loop_sep fs_typical icm=3e-05: gain_10hz_db=15.19, ugf_mhz=3.008, pm_deg=96.35
+loop_sep fs_typical cwire=0 icm=1e-05: gain_10hz_db=17.47, ugf_mhz=4.356, pm_deg=104.76
+loop_sep fs_typical cwire=0 icm=3e-05: gain_10hz_db=15.19, ugf_mhz=6.116, pm_deg=117.43
+loop_sep fs_typical cwire=1e-11 icm=1e-05: gain_10hz_db=17.47, ugf_mhz=1.042, pm_deg=70.47
+loop_sep fs_typical cwire=1e-11 icm=3e-05: gain_10hz_db=15.19, ugf_mhz=1.331, pm_deg=77.59
+row pm_separation, met on the schematic: 83.9 deg (at least 55) at fs_typical icm=1e-05; 2 values from 83.9 to 96.35
+row pm_separation_source, met on the schematic: 70.47 deg (at least 55) at fs_typical cwire=1e-11 icm=1e-05; 4 values from 70.47 to 117.43
+loop_sep ff_hot_low_res_low icm=1e-05: gain_10hz_db=16.37, ugf_mhz=2.083, pm_deg=86.57
+loop_sep ff_hot_low_res_low icm=3e-05: gain_10hz_db=14.4, ugf_mhz=2.681, pm_deg=98.57
+loop_sep ff_hot_low_res_low cwire=0 icm=1e-05: gain_10hz_db=16.37, ugf_mhz=3.772, pm_deg=107.16
+loop_sep ff_hot_low_res_low cwire=0 icm=3e-05: gain_10hz_db=14.4, ugf_mhz=5.095, pm_deg=119.62
+loop_sep ff_hot_low_res_low cwire=1e-11 icm=1e-05: gain_10hz_db=16.37, ugf_mhz=0.9697, pm_deg=72.53
+loop_sep ff_hot_low_res_low cwire=1e-11 icm=3e-05: gain_10hz_db=14.4, ugf_mhz=1.219, pm_deg=79.42
+row pm_separation, met on the schematic: 86.57 deg (at least 55) at ff_hot_low_res_low icm=1e-05; 2 values from 86.57 to 98.57
+row pm_separation_source, met on the schematic: 72.53 deg (at least 55) at ff_hot_low_res_low cwire=1e-11 icm=1e-05; 4 values from 72.53 to 119.62
 ```
 
 ## loop_fvf (buffer)
 
 ```
-loop_fvf ss_hot_low icm=1e-05: gain_10hz_db=41.91, ugf_mhz=26.44, pm_deg=103.01
-loop_fvf ss_hot_low icm=3e-05: gain_10hz_db=42, ugf_mhz=26.82, pm_deg=100.05
-loop_fvf ss_hot_low cwire=0 icm=1e-05: gain_10hz_db=41.91, ugf_mhz=30.48, pm_deg=85.58
-loop_fvf ss_hot_low cwire=0 icm=3e-05: gain_10hz_db=42, ugf_mhz=33, pm_deg=79.53
-loop_fvf ss_hot_low cwire=1e-11 icm=1e-05: gain_10hz_db=41.91, ugf_mhz=26.3, pm_deg=106.48
-loop_fvf ss_hot_low cwire=1e-11 icm=3e-05: gain_10hz_db=42, ugf_mhz=26.08, pm_deg=105.56
-row pm_level_shifter, met on the schematic: 100.05 deg (at least 55) at ss_hot_low icm=3e-05; 2 values from 100.05 to 103.01
-row pm_level_shifter_source, met on the schematic: 79.53 deg (at least 55) at ss_hot_low cwire=0 icm=3e-05; 4 values from 79.53 to 106.48
-loop_fvf ff_cold_high icm=1e-05: gain_10hz_db=44.9, ugf_mhz=41.91, pm_deg=98.87
-loop_fvf ff_cold_high icm=3e-05: gain_10hz_db=44.93, ugf_mhz=42, pm_deg=96.88
-loop_fvf ff_cold_high cwire=0 icm=1e-05: gain_10hz_db=44.9, ugf_mhz=45.82, pm_deg=83.01
-loop_fvf ff_cold_high cwire=0 icm=3e-05: gain_10hz_db=44.93, ugf_mhz=49.45, pm_deg=77.02
-loop_fvf ff_cold_high cwire=1e-11 icm=1e-05: gain_10hz_db=44.9, ugf_mhz=42.37, pm_deg=100.84
-loop_fvf ff_cold_high cwire=1e-11 icm=3e-05: gain_10hz_db=44.93, ugf_mhz=41.83, pm_deg=100.44
-row pm_level_shifter, met on the schematic: 96.88 deg (at least 55) at ff_cold_high icm=3e-05; 2 values from 96.88 to 98.87
-row pm_level_shifter_source, met on the schematic: 77.02 deg (at least 55) at ff_cold_high cwire=0 icm=3e-05; 4 values from 77.02 to 100.84
-loop_fvf ff_hot_low icm=1e-05: gain_10hz_db=43.37, ugf_mhz=31.42, pm_deg=95.17
-loop_fvf ff_hot_low icm=3e-05: gain_10hz_db=43.46, ugf_mhz=31.44, pm_deg=92.81
-loop_fvf ff_hot_low cwire=0 icm=1e-05: gain_10hz_db=43.37, ugf_mhz=34.08, pm_deg=79.04
-loop_fvf ff_hot_low cwire=0 icm=3e-05: gain_10hz_db=43.46, ugf_mhz=36.54, pm_deg=72.84
-loop_fvf ff_hot_low cwire=1e-11 icm=1e-05: gain_10hz_db=43.37, ugf_mhz=31.75, pm_deg=97.6
-loop_fvf ff_hot_low cwire=1e-11 icm=3e-05: gain_10hz_db=43.46, ugf_mhz=31.29, pm_deg=96.96
-row pm_level_shifter, met on the schematic: 92.81 deg (at least 55) at ff_hot_low icm=3e-05; 2 values from 92.81 to 95.17
-row pm_level_shifter_source, met on the schematic: 72.84 deg (at least 55) at ff_hot_low cwire=0 icm=3e-05; 4 values from 72.84 to 97.6
-loop_fvf sf_typical icm=1e-05: gain_10hz_db=43.15, ugf_mhz=35.81, pm_deg=91.82
-loop_fvf sf_typical icm=3e-05: gain_10hz_db=43.2, ugf_mhz=35.44, pm_deg=89.57
-loop_fvf sf_typical cwire=0 icm=1e-05: gain_10hz_db=43.15, ugf_mhz=39.15, pm_deg=75.74
-loop_fvf sf_typical cwire=0 icm=3e-05: gain_10hz_db=43.2, ugf_mhz=41.53, pm_deg=69.85
-loop_fvf sf_typical cwire=1e-11 icm=1e-05: gain_10hz_db=43.15, ugf_mhz=36.13, pm_deg=94.51
-loop_fvf sf_typical cwire=1e-11 icm=3e-05: gain_10hz_db=43.2, ugf_mhz=35.17, pm_deg=94.22
-row pm_level_shifter, met on the schematic: 89.57 deg (at least 55) at sf_typical icm=3e-05; 2 values from 89.57 to 91.82
-row pm_level_shifter_source, met on the schematic: 69.85 deg (at least 55) at sf_typical cwire=0 icm=3e-05; 4 values from 69.85 to 94.51
-loop_fvf fs_typical icm=1e-05: gain_10hz_db=44.28, ugf_mhz=29.52, pm_deg=111.8
-loop_fvf fs_typical icm=3e-05: gain_10hz_db=44.32, ugf_mhz=30.21, pm_deg=109.21
-loop_fvf fs_typical cwire=0 icm=1e-05: gain_10hz_db=44.28, ugf_mhz=34.58, pm_deg=94.72
-loop_fvf fs_typical cwire=0 icm=3e-05: gain_10hz_db=44.32, ugf_mhz=38.22, pm_deg=88.25
-loop_fvf fs_typical cwire=1e-11 icm=1e-05: gain_10hz_db=44.28, ugf_mhz=29.41, pm_deg=114.44
-loop_fvf fs_typical cwire=1e-11 icm=3e-05: gain_10hz_db=44.32, ugf_mhz=29.39, pm_deg=113.62
-row pm_level_shifter, met on the schematic: 109.21 deg (at least 55) at fs_typical icm=3e-05; 2 values from 109.21 to 111.8
-row pm_level_shifter_source, met on the schematic: 88.25 deg (at least 55) at fs_typical cwire=0 icm=3e-05; 4 values from 88.25 to 114.44
-loop_fvf ff_hot_low_res_low icm=1e-05: gain_10hz_db=43.37, ugf_mhz=24.84, pm_deg=115.02
-loop_fvf ff_hot_low_res_low icm=3e-05: gain_10hz_db=43.46, ugf_mhz=25.6, pm_deg=111.86
-loop_fvf ff_hot_low_res_low cwire=0 icm=1e-05: gain_10hz_db=43.37, ugf_mhz=30.33, pm_deg=97.32
-loop_fvf ff_hot_low_res_low cwire=0 icm=3e-05: gain_10hz_db=43.46, ugf_mhz=33.46, pm_deg=91.09
-loop_fvf ff_hot_low_res_low cwire=1e-11 icm=1e-05: gain_10hz_db=43.37, ugf_mhz=24.47, pm_deg=118.19
-loop_fvf ff_hot_low_res_low cwire=1e-11 icm=3e-05: gain_10hz_db=43.46, ugf_mhz=24.54, pm_deg=116.87
-row pm_level_shifter, met on the schematic: 111.86 deg (at least 55) at ff_hot_low_res_low icm=3e-05; 2 values from 111.86 to 115.02
-row pm_level_shifter_source, met on the schematic: 91.09 deg (at least 55) at ff_hot_low_res_low cwire=0 icm=3e-05; 4 values from 91.09 to 118.19
+loop_fvf ss_hot_low icm=1e-05: gain_10hz_db=41.92, ugf_mhz=26.47, pm_deg=100.45
+loop_fvf ss_hot_low icm=3e-05: gain_10hz_db=42.01, ugf_mhz=26.67, pm_deg=97.38
+loop_fvf ss_hot_low cwire=0 icm=1e-05: gain_10hz_db=41.92, ugf_mhz=30.56, pm_deg=83.64
+loop_fvf ss_hot_low cwire=0 icm=3e-05: gain_10hz_db=42.01, ugf_mhz=32.8, pm_deg=76.94
+loop_fvf ss_hot_low cwire=1e-11 icm=1e-05: gain_10hz_db=41.92, ugf_mhz=26.37, pm_deg=103.73
+loop_fvf ss_hot_low cwire=1e-11 icm=3e-05: gain_10hz_db=42.01, ugf_mhz=26, pm_deg=102.86
+row pm_level_shifter, met on the schematic: 97.38 deg (at least 55) at ss_hot_low icm=3e-05; 2 values from 97.38 to 100.45
+row pm_level_shifter_source, met on the schematic: 76.94 deg (at least 55) at ss_hot_low cwire=0 icm=3e-05; 4 values from 76.94 to 103.73
+loop_fvf ff_cold_high icm=1e-05: gain_10hz_db=44.89, ugf_mhz=41.29, pm_deg=96.41
+loop_fvf ff_cold_high icm=3e-05: gain_10hz_db=44.93, ugf_mhz=41.18, pm_deg=94.29
+loop_fvf ff_cold_high cwire=0 icm=1e-05: gain_10hz_db=44.89, ugf_mhz=45.36, pm_deg=80.48
+loop_fvf ff_cold_high cwire=0 icm=3e-05: gain_10hz_db=44.93, ugf_mhz=48.68, pm_deg=73.75
+loop_fvf ff_cold_high cwire=1e-11 icm=1e-05: gain_10hz_db=44.89, ugf_mhz=41.75, pm_deg=98.22
+loop_fvf ff_cold_high cwire=1e-11 icm=3e-05: gain_10hz_db=44.93, ugf_mhz=41.08, pm_deg=97.81
+row pm_level_shifter, met on the schematic: 94.29 deg (at least 55) at ff_cold_high icm=3e-05; 2 values from 94.29 to 96.41
+row pm_level_shifter_source, met on the schematic: 73.75 deg (at least 55) at ff_cold_high cwire=0 icm=3e-05; 4 values from 73.75 to 98.22
+loop_fvf ff_hot_low icm=1e-05: gain_10hz_db=43.38, ugf_mhz=30.96, pm_deg=92.65
+loop_fvf ff_hot_low icm=3e-05: gain_10hz_db=43.48, ugf_mhz=30.72, pm_deg=90.17
+loop_fvf ff_hot_low cwire=0 icm=1e-05: gain_10hz_db=43.38, ugf_mhz=33.85, pm_deg=76.58
+loop_fvf ff_hot_low cwire=0 icm=3e-05: gain_10hz_db=43.48, ugf_mhz=35.9, pm_deg=69.73
+loop_fvf ff_hot_low cwire=1e-11 icm=1e-05: gain_10hz_db=43.38, ugf_mhz=31.26, pm_deg=94.94
+loop_fvf ff_hot_low cwire=1e-11 icm=3e-05: gain_10hz_db=43.48, ugf_mhz=30.62, pm_deg=94.31
+row pm_level_shifter, met on the schematic: 90.17 deg (at least 55) at ff_hot_low icm=3e-05; 2 values from 90.17 to 92.65
+row pm_level_shifter_source, met on the schematic: 69.73 deg (at least 55) at ff_hot_low cwire=0 icm=3e-05; 4 values from 69.73 to 94.94
+loop_fvf sf_typical icm=1e-05: gain_10hz_db=43.14, ugf_mhz=35.41, pm_deg=89.3
+loop_fvf sf_typical icm=3e-05: gain_10hz_db=43.2, ugf_mhz=34.78, pm_deg=86.9
+loop_fvf sf_typical cwire=0 icm=1e-05: gain_10hz_db=43.14, ugf_mhz=38.83, pm_deg=73.83
+loop_fvf sf_typical cwire=0 icm=3e-05: gain_10hz_db=43.2, ugf_mhz=40.87, pm_deg=67.06
+loop_fvf sf_typical cwire=1e-11 icm=1e-05: gain_10hz_db=43.14, ugf_mhz=35.73, pm_deg=91.8
+loop_fvf sf_typical cwire=1e-11 icm=3e-05: gain_10hz_db=43.2, ugf_mhz=34.56, pm_deg=91.55
+row pm_level_shifter, met on the schematic: 86.9 deg (at least 55) at sf_typical icm=3e-05; 2 values from 86.9 to 89.3
+row pm_level_shifter_source, met on the schematic: 67.06 deg (at least 55) at sf_typical cwire=0 icm=3e-05; 4 values from 67.06 to 91.8
+loop_fvf fs_typical icm=1e-05: gain_10hz_db=44.28, ugf_mhz=29.61, pm_deg=109.23
+loop_fvf fs_typical icm=3e-05: gain_10hz_db=44.33, ugf_mhz=30.15, pm_deg=106.46
+loop_fvf fs_typical cwire=0 icm=1e-05: gain_10hz_db=44.28, ugf_mhz=34.7, pm_deg=92.04
+loop_fvf fs_typical cwire=0 icm=3e-05: gain_10hz_db=44.33, ugf_mhz=38.13, pm_deg=84.85
+loop_fvf fs_typical cwire=1e-11 icm=1e-05: gain_10hz_db=44.28, ugf_mhz=29.57, pm_deg=111.66
+loop_fvf fs_typical cwire=1e-11 icm=3e-05: gain_10hz_db=44.33, ugf_mhz=29.45, pm_deg=110.84
+row pm_level_shifter, met on the schematic: 106.46 deg (at least 55) at fs_typical icm=3e-05; 2 values from 106.46 to 109.23
+row pm_level_shifter_source, met on the schematic: 84.85 deg (at least 55) at fs_typical cwire=0 icm=3e-05; 4 values from 84.85 to 111.66
+loop_fvf ff_hot_low_res_low icm=1e-05: gain_10hz_db=43.38, ugf_mhz=25.1, pm_deg=112.51
+loop_fvf ff_hot_low_res_low icm=3e-05: gain_10hz_db=43.48, ugf_mhz=25.65, pm_deg=109.18
+loop_fvf ff_hot_low_res_low cwire=0 icm=1e-05: gain_10hz_db=43.38, ugf_mhz=30.52, pm_deg=95.41
+loop_fvf ff_hot_low_res_low cwire=0 icm=3e-05: gain_10hz_db=43.48, ugf_mhz=33.36, pm_deg=88.34
+loop_fvf ff_hot_low_res_low cwire=1e-11 icm=1e-05: gain_10hz_db=43.38, ugf_mhz=24.8, pm_deg=115.46
+loop_fvf ff_hot_low_res_low cwire=1e-11 icm=3e-05: gain_10hz_db=43.48, ugf_mhz=24.71, pm_deg=114.13
+row pm_level_shifter, met on the schematic: 109.18 deg (at least 55) at ff_hot_low_res_low icm=3e-05; 2 values from 109.18 to 112.51
+row pm_level_shifter_source, met on the schematic: 88.34 deg (at least 55) at ff_hot_low_res_low cwire=0 icm=3e-05; 4 values from 88.34 to 115.46
 ```
 
 ## tia_ac (tia)
@@ -215,8 +215,8 @@ loop_cmfb fs_typical icm=1e-05: gain_10hz_db=37.89, ugf_mhz=9.377, pm_deg=61.1
 loop_cmfb fs_typical icm=3e-05: gain_10hz_db=37.89, ugf_mhz=9.377, pm_deg=61.1
 row pm_cmfb, met on the schematic: 61.1 deg (at least 55) at fs_typical icm=1e-05; 2 values from 61.1 to 61.1
 loop_cmfb ff_hot_low_res_low icm=1e-05: gain_10hz_db=36.51, ugf_mhz=8.759, pm_deg=60.07
-loop_cmfb ff_hot_low_res_low icm=3e-05: gain_10hz_db=36.51, ugf_mhz=8.759, pm_deg=60.07
-row pm_cmfb, met on the schematic: 60.07 deg (at least 55) at ff_hot_low_res_low icm=1e-05; 2 values from 60.07 to 60.07
+loop_cmfb ff_hot_low_res_low icm=3e-05: gain_10hz_db=36.51, ugf_mhz=8.759, pm_deg=60.08
+row pm_cmfb, met on the schematic: 60.07 deg (at least 55) at ff_hot_low_res_low icm=1e-05; 2 values from 60.07 to 60.08
 ```
 
 ## dac (dac)
@@ -256,158 +256,158 @@ comp_trip ff_hot_low_res_low: trip_mv=-0.2468, offset_mv=0.2468, low_first=1
 ## rt (amplifier)
 
 ```
-rt ss_hot_low icm=1e-05: code=31, vin_v=0.65839, id_span_ua=7.9986, rt_kohm=229.46
-rt ss_hot_low icm=3e-05: code=31, vin_v=0.76002, id_span_ua=7.9862, rt_kohm=228.55
-row transimpedance, met on the schematic: 229.462 kOhm (at least 160, at most 240) at ss_hot_low icm=1e-05; 2 values from 228.55 to 229.46
-rt ff_cold_high icm=1e-05: code=31, vin_v=0.65368, id_span_ua=7.9994, rt_kohm=168.24
-rt ff_cold_high icm=3e-05: code=31, vin_v=0.73378, id_span_ua=7.9939, rt_kohm=167.65
-row transimpedance, met on the schematic: 167.648 kOhm (at least 160, at most 240) at ff_cold_high icm=3e-05; 2 values from 167.65 to 168.24
-rt ff_hot_low icm=1e-05: code=31, vin_v=0.72658, id_span_ua=7.9962, rt_kohm=236.68
-rt ff_hot_low icm=3e-05: code=31, vin_v=0.8241, id_span_ua=7.9817, rt_kohm=235.8
-row transimpedance, met on the schematic: 236.682 kOhm (at least 160, at most 240) at ff_hot_low icm=1e-05; 2 values from 235.8 to 236.68
-rt sf_typical icm=1e-05: code=31, vin_v=0.46843, id_span_ua=8.003, rt_kohm=225.6
-rt sf_typical icm=3e-05: code=31, vin_v=0.56685, id_span_ua=7.9978, rt_kohm=224.72
-row transimpedance, met on the schematic: 225.605 kOhm (at least 160, at most 240) at sf_typical icm=1e-05; 2 values from 224.72 to 225.6
-rt fs_typical icm=1e-05: code=31, vin_v=0.83515, id_span_ua=7.9927, rt_kohm=168.63
-rt fs_typical icm=3e-05: code=31, vin_v=0.9178, id_span_ua=7.9787, rt_kohm=167.95
-row transimpedance, met on the schematic: 167.947 kOhm (at least 160, at most 240) at fs_typical icm=3e-05; 2 values from 167.95 to 168.63
-rt ff_hot_low_res_low icm=1e-05: code=31, vin_v=0.72658, id_span_ua=7.9962, rt_kohm=177.18
-rt ff_hot_low_res_low icm=3e-05: code=31, vin_v=0.8241, id_span_ua=7.9817, rt_kohm=176.52
-row transimpedance, met on the schematic: 176.524 kOhm (at least 160, at most 240) at ff_hot_low_res_low icm=3e-05; 2 values from 176.52 to 177.18
+rt ss_hot_low icm=1e-05: code=31, vin_v=0.55219, id_span_ua=8.001, rt_kohm=229.33
+rt ss_hot_low icm=3e-05: code=31, vin_v=0.66124, id_span_ua=7.9962, rt_kohm=228.22
+row transimpedance, met on the schematic: 229.326 kOhm (at least 160, at most 240) at ss_hot_low icm=1e-05; 2 values from 228.22 to 229.33
+rt ff_cold_high icm=1e-05: code=31, vin_v=0.56676, id_span_ua=8.0008, rt_kohm=168.12
+rt ff_cold_high icm=3e-05: code=31, vin_v=0.65195, id_span_ua=7.9982, rt_kohm=167.36
+row transimpedance, met on the schematic: 167.362 kOhm (at least 160, at most 240) at ff_cold_high icm=3e-05; 2 values from 167.36 to 168.12
+rt ff_hot_low icm=1e-05: code=31, vin_v=0.6127, id_span_ua=7.9997, rt_kohm=236.54
+rt ff_hot_low icm=3e-05: code=31, vin_v=0.71912, id_span_ua=7.9957, rt_kohm=235.49
+row transimpedance, met on the schematic: 236.538 kOhm (at least 160, at most 240) at ff_hot_low icm=1e-05; 2 values from 235.49 to 236.54
+rt sf_typical icm=1e-05: code=31, vin_v=0.37945, id_span_ua=8.0035, rt_kohm=225.26
+rt sf_typical icm=3e-05: code=31, vin_v=0.4827, id_span_ua=7.9999, rt_kohm=224.08
+row transimpedance, met on the schematic: 225.256 kOhm (at least 160, at most 240) at sf_typical icm=1e-05; 2 values from 224.08 to 225.26
+rt fs_typical icm=1e-05: code=31, vin_v=0.72911, id_span_ua=7.9969, rt_kohm=168.49
+rt fs_typical icm=3e-05: code=31, vin_v=0.81968, id_span_ua=7.995, rt_kohm=167.69
+row transimpedance, met on the schematic: 167.69 kOhm (at least 160, at most 240) at fs_typical icm=3e-05; 2 values from 167.69 to 168.49
+rt ff_hot_low_res_low icm=1e-05: code=31, vin_v=0.6127, id_span_ua=7.9997, rt_kohm=177.07
+rt ff_hot_low_res_low icm=3e-05: code=31, vin_v=0.71912, id_span_ua=7.9957, rt_kohm=176.29
+row transimpedance, met on the schematic: 176.288 kOhm (at least 160, at most 240) at ff_hot_low_res_low icm=3e-05; 2 values from 176.29 to 177.07
 ```
 
 ## ac (amplifier)
 
 ```
-ac ss_hot_low icm=1e-05: bw_hz=2.4904e+06, rt_ac_kohm=215.81, bw_mhz=2.4904
-ac ss_hot_low icm=3e-05: bw_hz=2.4817e+06, rt_ac_kohm=187.81, bw_mhz=2.4817
-ac ss_hot_low cwire=0 icm=1e-05: bw_hz=2.6789e+06, rt_ac_kohm=215.81, bw_mhz=2.6789
-ac ss_hot_low cwire=0 icm=3e-05: bw_hz=2.6665e+06, rt_ac_kohm=187.81, bw_mhz=2.6665
-ac ss_hot_low cwire=1e-11 icm=1e-05: bw_hz=1.5729e+06, rt_ac_kohm=215.81, bw_mhz=1.5729
-ac ss_hot_low cwire=1e-11 icm=3e-05: bw_hz=1.5729e+06, rt_ac_kohm=187.81, bw_mhz=1.5729
-row bandwidth, met on the schematic: 2.48166 MHz (at least 1) at ss_hot_low icm=3e-05; 2 values from 2.4817 to 2.4904
-row bandwidth_source, met on the schematic: 1.57288 MHz (at least 1.35) at ss_hot_low cwire=1e-11 icm=1e-05; 4 values from 1.5729 to 2.6789
-ac ff_cold_high icm=1e-05: bw_hz=4.1591e+06, rt_ac_kohm=160.34, bw_mhz=4.1591
-ac ff_cold_high icm=3e-05: bw_hz=4.1621e+06, rt_ac_kohm=144.5, bw_mhz=4.162
-ac ff_cold_high cwire=0 icm=1e-05: bw_hz=4.6813e+06, rt_ac_kohm=160.34, bw_mhz=4.6813
-ac ff_cold_high cwire=0 icm=3e-05: bw_hz=4.6609e+06, rt_ac_kohm=144.5, bw_mhz=4.6609
-ac ff_cold_high cwire=1e-11 icm=1e-05: bw_hz=2.268e+06, rt_ac_kohm=160.34, bw_mhz=2.268
-ac ff_cold_high cwire=1e-11 icm=3e-05: bw_hz=2.2969e+06, rt_ac_kohm=144.5, bw_mhz=2.2969
-row bandwidth, met on the schematic: 4.15909 MHz (at least 1) at ff_cold_high icm=1e-05; 2 values from 4.1591 to 4.162
-row bandwidth_source, met on the schematic: 2.26796 MHz (at least 1.35) at ff_cold_high cwire=1e-11 icm=1e-05; 4 values from 2.268 to 4.6813
-ac ff_hot_low icm=1e-05: bw_hz=2.3624e+06, rt_ac_kohm=221.65, bw_mhz=2.3624
-ac ff_hot_low icm=3e-05: bw_hz=2.3424e+06, rt_ac_kohm=190.84, bw_mhz=2.3424
-ac ff_hot_low cwire=0 icm=1e-05: bw_hz=2.5437e+06, rt_ac_kohm=221.65, bw_mhz=2.5437
-ac ff_hot_low cwire=0 icm=3e-05: bw_hz=2.5183e+06, rt_ac_kohm=190.84, bw_mhz=2.5183
-ac ff_hot_low cwire=1e-11 icm=1e-05: bw_hz=1.4867e+06, rt_ac_kohm=221.65, bw_mhz=1.4867
-ac ff_hot_low cwire=1e-11 icm=3e-05: bw_hz=1.4805e+06, rt_ac_kohm=190.84, bw_mhz=1.4805
-row bandwidth, met on the schematic: 2.34236 MHz (at least 1) at ff_hot_low icm=3e-05; 2 values from 2.3424 to 2.3624
-row bandwidth_source, met on the schematic: 1.48047 MHz (at least 1.35) at ff_hot_low cwire=1e-11 icm=3e-05; 4 values from 1.4805 to 2.5437
-ac sf_typical icm=1e-05: bw_hz=2.5866e+06, rt_ac_kohm=214.74, bw_mhz=2.5866
-ac sf_typical icm=3e-05: bw_hz=2.5861e+06, rt_ac_kohm=192.67, bw_mhz=2.5861
-ac sf_typical cwire=0 icm=1e-05: bw_hz=2.7237e+06, rt_ac_kohm=214.74, bw_mhz=2.7237
-ac sf_typical cwire=0 icm=3e-05: bw_hz=2.7189e+06, rt_ac_kohm=192.67, bw_mhz=2.7189
-ac sf_typical cwire=1e-11 icm=1e-05: bw_hz=1.7731e+06, rt_ac_kohm=214.74, bw_mhz=1.7731
-ac sf_typical cwire=1e-11 icm=3e-05: bw_hz=1.784e+06, rt_ac_kohm=192.67, bw_mhz=1.784
-row bandwidth, met on the schematic: 2.58615 MHz (at least 1) at sf_typical icm=3e-05; 2 values from 2.5861 to 2.5866
-row bandwidth_source, met on the schematic: 1.77307 MHz (at least 1.35) at sf_typical cwire=1e-11 icm=1e-05; 4 values from 1.7731 to 2.7237
-ac fs_typical icm=1e-05: bw_hz=3.8239e+06, rt_ac_kohm=158.4, bw_mhz=3.8239
-ac fs_typical icm=3e-05: bw_hz=3.7693e+06, rt_ac_kohm=137.36, bw_mhz=3.7693
-ac fs_typical cwire=0 icm=1e-05: bw_hz=4.5058e+06, rt_ac_kohm=158.4, bw_mhz=4.5058
-ac fs_typical cwire=0 icm=3e-05: bw_hz=4.4125e+06, rt_ac_kohm=137.36, bw_mhz=4.4125
-ac fs_typical cwire=1e-11 icm=1e-05: bw_hz=1.8745e+06, rt_ac_kohm=158.4, bw_mhz=1.8745
-ac fs_typical cwire=1e-11 icm=3e-05: bw_hz=1.8664e+06, rt_ac_kohm=137.36, bw_mhz=1.8664
-row bandwidth, met on the schematic: 3.76932 MHz (at least 1) at fs_typical icm=3e-05; 2 values from 3.7693 to 3.8239
-row bandwidth_source, met on the schematic: 1.86636 MHz (at least 1.35) at fs_typical cwire=1e-11 icm=3e-05; 4 values from 1.8664 to 4.5058
-ac ff_hot_low_res_low icm=1e-05: bw_hz=3.6412e+06, rt_ac_kohm=165.93, bw_mhz=3.6412
-ac ff_hot_low_res_low icm=3e-05: bw_hz=3.5764e+06, rt_ac_kohm=142.86, bw_mhz=3.5764
-ac ff_hot_low_res_low cwire=0 icm=1e-05: bw_hz=4.2803e+06, rt_ac_kohm=165.93, bw_mhz=4.2803
-ac ff_hot_low_res_low cwire=0 icm=3e-05: bw_hz=4.1736e+06, rt_ac_kohm=142.86, bw_mhz=4.1736
-ac ff_hot_low_res_low cwire=1e-11 icm=1e-05: bw_hz=1.7906e+06, rt_ac_kohm=165.93, bw_mhz=1.7906
-ac ff_hot_low_res_low cwire=1e-11 icm=3e-05: bw_hz=1.7797e+06, rt_ac_kohm=142.86, bw_mhz=1.7797
-row bandwidth, met on the schematic: 3.57644 MHz (at least 1) at ff_hot_low_res_low icm=3e-05; 2 values from 3.5764 to 3.6412
-row bandwidth_source, met on the schematic: 1.77972 MHz (at least 1.35) at ff_hot_low_res_low cwire=1e-11 icm=3e-05; 4 values from 1.7797 to 4.2803
+ac ss_hot_low icm=1e-05: bw_hz=2.5008e+06, rt_ac_kohm=215.35, bw_mhz=2.5008
+ac ss_hot_low icm=3e-05: bw_hz=2.4825e+06, rt_ac_kohm=185.66, bw_mhz=2.4825
+ac ss_hot_low cwire=0 icm=1e-05: bw_hz=2.6831e+06, rt_ac_kohm=215.35, bw_mhz=2.6831
+ac ss_hot_low cwire=0 icm=3e-05: bw_hz=2.6666e+06, rt_ac_kohm=185.66, bw_mhz=2.6666
+ac ss_hot_low cwire=1e-11 icm=1e-05: bw_hz=1.5647e+06, rt_ac_kohm=215.35, bw_mhz=1.5647
+ac ss_hot_low cwire=1e-11 icm=3e-05: bw_hz=1.5453e+06, rt_ac_kohm=185.66, bw_mhz=1.5453
+row bandwidth, met on the schematic: 2.48249 MHz (at least 1) at ss_hot_low icm=3e-05; 2 values from 2.4825 to 2.5008
+row bandwidth_source, met on the schematic: 1.5453 MHz (at least 1.35) at ss_hot_low cwire=1e-11 icm=3e-05; 4 values from 1.5453 to 2.6831
+ac ff_cold_high icm=1e-05: bw_hz=4.1226e+06, rt_ac_kohm=159.55, bw_mhz=4.1226
+ac ff_cold_high icm=3e-05: bw_hz=4.0927e+06, rt_ac_kohm=141.6, bw_mhz=4.0927
+ac ff_cold_high cwire=0 icm=1e-05: bw_hz=4.6715e+06, rt_ac_kohm=159.55, bw_mhz=4.6715
+ac ff_cold_high cwire=0 icm=3e-05: bw_hz=4.6327e+06, rt_ac_kohm=141.6, bw_mhz=4.6327
+ac ff_cold_high cwire=1e-11 icm=1e-05: bw_hz=2.1617e+06, rt_ac_kohm=159.55, bw_mhz=2.1618
+ac ff_cold_high cwire=1e-11 icm=3e-05: bw_hz=2.1482e+06, rt_ac_kohm=141.6, bw_mhz=2.1482
+row bandwidth, met on the schematic: 4.09268 MHz (at least 1) at ff_cold_high icm=3e-05; 2 values from 4.0927 to 4.1226
+row bandwidth_source, met on the schematic: 2.14824 MHz (at least 1.35) at ff_cold_high cwire=1e-11 icm=3e-05; 4 values from 2.1482 to 4.6715
+ac ff_hot_low icm=1e-05: bw_hz=2.3575e+06, rt_ac_kohm=220.65, bw_mhz=2.3575
+ac ff_hot_low icm=3e-05: bw_hz=2.3286e+06, rt_ac_kohm=187.52, bw_mhz=2.3286
+ac ff_hot_low cwire=0 icm=1e-05: bw_hz=2.5401e+06, rt_ac_kohm=220.65, bw_mhz=2.5401
+ac ff_hot_low cwire=0 icm=3e-05: bw_hz=2.5073e+06, rt_ac_kohm=187.52, bw_mhz=2.5072
+ac ff_hot_low cwire=1e-11 icm=1e-05: bw_hz=1.4507e+06, rt_ac_kohm=220.65, bw_mhz=1.4507
+ac ff_hot_low cwire=1e-11 icm=3e-05: bw_hz=1.4349e+06, rt_ac_kohm=187.52, bw_mhz=1.4349
+row bandwidth, met on the schematic: 2.32863 MHz (at least 1) at ff_hot_low icm=3e-05; 2 values from 2.3286 to 2.3575
+row bandwidth_source, met on the schematic: 1.43495 MHz (at least 1.35) at ff_hot_low cwire=1e-11 icm=3e-05; 4 values from 1.4349 to 2.5401
+ac sf_typical icm=1e-05: bw_hz=2.5888e+06, rt_ac_kohm=214.02, bw_mhz=2.5888
+ac sf_typical icm=3e-05: bw_hz=2.5777e+06, rt_ac_kohm=189.87, bw_mhz=2.5777
+ac sf_typical cwire=0 icm=1e-05: bw_hz=2.7251e+06, rt_ac_kohm=214.02, bw_mhz=2.7251
+ac sf_typical cwire=0 icm=3e-05: bw_hz=2.7165e+06, rt_ac_kohm=189.87, bw_mhz=2.7165
+ac sf_typical cwire=1e-11 icm=1e-05: bw_hz=1.7526e+06, rt_ac_kohm=214.02, bw_mhz=1.7526
+ac sf_typical cwire=1e-11 icm=3e-05: bw_hz=1.734e+06, rt_ac_kohm=189.87, bw_mhz=1.734
+row bandwidth, met on the schematic: 2.57773 MHz (at least 1) at sf_typical icm=3e-05; 2 values from 2.5777 to 2.5888
+row bandwidth_source, met on the schematic: 1.73401 MHz (at least 1.35) at sf_typical cwire=1e-11 icm=3e-05; 4 values from 1.734 to 2.7251
+ac fs_typical icm=1e-05: bw_hz=3.7569e+06, rt_ac_kohm=157.26, bw_mhz=3.7569
+ac fs_typical icm=3e-05: bw_hz=3.6919e+06, rt_ac_kohm=134.31, bw_mhz=3.6919
+ac fs_typical cwire=0 icm=1e-05: bw_hz=4.4637e+06, rt_ac_kohm=157.26, bw_mhz=4.4637
+ac fs_typical cwire=0 icm=3e-05: bw_hz=4.3464e+06, rt_ac_kohm=134.31, bw_mhz=4.3464
+ac fs_typical cwire=1e-11 icm=1e-05: bw_hz=1.7629e+06, rt_ac_kohm=157.26, bw_mhz=1.7629
+ac fs_typical cwire=1e-11 icm=3e-05: bw_hz=1.7591e+06, rt_ac_kohm=134.31, bw_mhz=1.7591
+row bandwidth, met on the schematic: 3.69191 MHz (at least 1) at fs_typical icm=3e-05; 2 values from 3.6919 to 3.7569
+row bandwidth_source, met on the schematic: 1.75909 MHz (at least 1.35) at fs_typical cwire=1e-11 icm=3e-05; 4 values from 1.7591 to 4.4637
+ac ff_hot_low_res_low icm=1e-05: bw_hz=3.6259e+06, rt_ac_kohm=165.18, bw_mhz=3.6259
+ac ff_hot_low_res_low icm=3e-05: bw_hz=3.5357e+06, rt_ac_kohm=140.38, bw_mhz=3.5357
+ac ff_hot_low_res_low cwire=0 icm=1e-05: bw_hz=4.264e+06, rt_ac_kohm=165.18, bw_mhz=4.264
+ac ff_hot_low_res_low cwire=0 icm=3e-05: bw_hz=4.129e+06, rt_ac_kohm=140.38, bw_mhz=4.129
+ac ff_hot_low_res_low cwire=1e-11 icm=1e-05: bw_hz=1.734e+06, rt_ac_kohm=165.18, bw_mhz=1.734
+ac ff_hot_low_res_low cwire=1e-11 icm=3e-05: bw_hz=1.7083e+06, rt_ac_kohm=140.38, bw_mhz=1.7083
+row bandwidth, met on the schematic: 3.53567 MHz (at least 1) at ff_hot_low_res_low icm=3e-05; 2 values from 3.5357 to 3.6259
+row bandwidth_source, met on the schematic: 1.7083 MHz (at least 1.35) at ff_hot_low_res_low cwire=1e-11 icm=3e-05; 4 values from 1.7083 to 4.264
 ```
 
 ## whole (amplifier)
 
 ```
-whole ss_hot_low: t_en=1.0005e-06, t_done=1.5254e-05, vod_zero=-0.007251, id_zero=4.0195e-18, vod_pos=0.8691, id_pos=3.8268e-06, vod_neg=-0.8836, id_neg=-3.8268e-06, idd_avg=0.00020987, id_pos_ua=3.8268, id_neg_ua=-3.8268, cal_us=14.253, offset_na=31.664, id_zero_na=4.0195e-09, rt_kohm=229, power_uw=339.98
-whole ss_hot_low cwire=0: t_en=1.0005e-06, t_done=1.5254e-05, vod_zero=-0.007251, id_zero=-4.8285e-19, vod_pos=0.8691, id_pos=3.8268e-06, vod_neg=-0.8836, id_neg=-3.8268e-06, idd_avg=0.00020987, id_pos_ua=3.8268, id_neg_ua=-3.8268, cal_us=14.253, offset_na=31.664, id_zero_na=-4.8285e-10, rt_kohm=229, power_uw=339.98
-whole ss_hot_low cwire=1e-11: t_en=1.0005e-06, t_done=1.5254e-05, vod_zero=-0.007251, id_zero=5.3484e-18, vod_pos=0.8691, id_pos=3.8268e-06, vod_neg=-0.8836, id_neg=-3.8268e-06, idd_avg=0.00020987, id_pos_ua=3.8268, id_neg_ua=-3.8268, cal_us=14.253, offset_na=31.664, id_zero_na=5.3484e-09, rt_kohm=229, power_uw=339.98
-whole ss_hot_low temp=-20: t_en=1.0005e-06, t_done=1.5254e-05, vod_zero=-0.0068008, id_zero=-1.5185e-18, vod_pos=0.91418, id_pos=4.2471e-06, vod_neg=-0.92778, id_neg=-4.2471e-06, idd_avg=0.0002077, id_pos_ua=4.2471, id_neg_ua=-4.2471, cal_us=14.253, offset_na=31.361, id_zero_na=-1.5185e-09, rt_kohm=216.85, power_uw=336.48
-whole ss_hot_low temp=27: t_en=1.0005e-06, t_done=1.5254e-05, vod_zero=-0.0069824, id_zero=-5.4937e-18, vod_pos=0.89246, id_pos=4.0586e-06, vod_neg=-0.90643, id_neg=-4.0586e-06, idd_avg=0.00020895, id_pos_ua=4.0586, id_neg_ua=-4.0586, cal_us=14.253, offset_na=31.507, id_zero_na=-5.4937e-09, rt_kohm=221.62, power_uw=338.49
-whole ss_hot_low temp=85: t_en=1.0005e-06, t_done=1.5254e-05, vod_zero=-0.007251, id_zero=4.0195e-18, vod_pos=0.8691, id_pos=3.8268e-06, vod_neg=-0.8836, id_neg=-3.8268e-06, idd_avg=0.00020987, id_pos_ua=3.8268, id_neg_ua=-3.8268, cal_us=14.253, offset_na=31.664, id_zero_na=4.0195e-09, rt_kohm=229, power_uw=339.98
+whole ss_hot_low: t_en=1.0005e-06, t_done=1.5254e-05, vod_zero=-0.007251, id_zero=1.3421e-17, vod_pos=0.9464, id_pos=4.1689e-06, vod_neg=-0.9609, id_neg=-4.1689e-06, idd_avg=0.00020789, idd_off=5.025e-06, id_pos_ua=4.1688, id_neg_ua=-4.1688, cal_us=14.253, offset_na=31.698, id_zero_na=1.342e-08, rt_kohm=228.75, power_uw=336.78, powerdown_ua=5.025
+whole ss_hot_low cwire=0: t_en=1.0005e-06, t_done=1.5254e-05, vod_zero=-0.007251, id_zero=6.716e-18, vod_pos=0.9464, id_pos=4.1689e-06, vod_neg=-0.9609, id_neg=-4.1689e-06, idd_avg=0.00020789, idd_off=5.025e-06, id_pos_ua=4.1688, id_neg_ua=-4.1688, cal_us=14.253, offset_na=31.698, id_zero_na=6.716e-09, rt_kohm=228.75, power_uw=336.78, powerdown_ua=5.025
+whole ss_hot_low cwire=1e-11: t_en=1.0005e-06, t_done=1.5254e-05, vod_zero=-0.007251, id_zero=1.3796e-17, vod_pos=0.9464, id_pos=4.1689e-06, vod_neg=-0.9609, id_neg=-4.1689e-06, idd_avg=0.00020789, idd_off=5.025e-06, id_pos_ua=4.1688, id_neg_ua=-4.1688, cal_us=14.253, offset_na=31.698, id_zero_na=1.3797e-08, rt_kohm=228.75, power_uw=336.78, powerdown_ua=5.025
+whole ss_hot_low temp=-20: t_en=1.0005e-06, t_done=1.5254e-05, vod_zero=-0.0068008, id_zero=5.0314e-18, vod_pos=0.9703, id_pos=4.5088e-06, vod_neg=-0.9839, id_neg=-4.5088e-06, idd_avg=0.00020627, idd_off=5.0182e-06, id_pos_ua=4.5088, id_neg_ua=-4.5088, cal_us=14.253, offset_na=31.382, id_zero_na=5.0314e-09, rt_kohm=216.71, power_uw=334.15, powerdown_ua=5.0182
+whole ss_hot_low temp=27: t_en=1.0005e-06, t_done=1.5254e-05, vod_zero=-0.0069824, id_zero=6.6551e-18, vod_pos=0.95885, id_pos=4.3618e-06, vod_neg=-0.97281, id_neg=-4.3618e-06, idd_avg=0.00020716, idd_off=5.0196e-06, id_pos_ua=4.3618, id_neg_ua=-4.3618, cal_us=14.253, offset_na=31.533, id_zero_na=6.6551e-09, rt_kohm=221.43, power_uw=335.59, powerdown_ua=5.0196
+whole ss_hot_low temp=85: t_en=1.0005e-06, t_done=1.5254e-05, vod_zero=-0.007251, id_zero=1.3421e-17, vod_pos=0.9464, id_pos=4.1689e-06, vod_neg=-0.9609, id_neg=-4.1689e-06, idd_avg=0.00020789, idd_off=5.025e-06, id_pos_ua=4.1688, id_neg_ua=-4.1688, cal_us=14.253, offset_na=31.698, id_zero_na=1.342e-08, rt_kohm=228.75, power_uw=336.78, powerdown_ua=5.025
 row calibration_time, met on the schematic: 14.2531 us (at most 20) at ss_hot_low
-row power, met on the schematic: 339.982 uW (at most 500) at ss_hot_low
-row function_typical, met on the schematic: 229.001 kOhm (at least 160, at most 240) at ss_hot_low
-row function_corners, met on the schematic: 229.001 kOhm (at least 160, at most 240) at ss_hot_low
-row offset_source, met on the schematic: 31.6637 nA (at most 200) at ss_hot_low cwire=0; 2 values from 31.664 to 31.664
+row power, met on the schematic: 336.781 uW (at most 500) at ss_hot_low
+row function_typical, met on the schematic: 228.755 kOhm (at least 160, at most 240) at ss_hot_low
+row function_corners, met on the schematic: 228.755 kOhm (at least 160, at most 240) at ss_hot_low
+row offset_source, met on the schematic: 31.6978 nA (at most 200) at ss_hot_low cwire=0; 2 values from 31.698 to 31.698
 row calibration_time_source, met on the schematic: 14.2531 us (at most 20) at ss_hot_low cwire=0; 2 values from 14.253 to 14.253
 row calibration_temperature, met on the schematic: 14.2531 us (at most 20) at ss_hot_low temp=-20; 3 values from 14.253 to 14.253
-whole ff_cold_high: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.005572, id_zero=-7.7631e-18, vod_pos=0.66677, id_pos=4.0039e-06, vod_neg=-0.67792, id_neg=-4.0039e-06, idd_avg=0.00022252, id_pos_ua=4.0039, id_neg_ua=-4.0039, cal_us=14.253, offset_na=33.182, id_zero_na=-7.7631e-09, rt_kohm=167.92, power_uw=440.58
-whole ff_cold_high cwire=0: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.005572, id_zero=-2.3628e-18, vod_pos=0.66677, id_pos=4.0039e-06, vod_neg=-0.67792, id_neg=-4.0039e-06, idd_avg=0.00022252, id_pos_ua=4.0039, id_neg_ua=-4.0039, cal_us=14.253, offset_na=33.182, id_zero_na=-2.3628e-09, rt_kohm=167.92, power_uw=440.58
-whole ff_cold_high cwire=1e-11: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.005572, id_zero=-8.1649e-18, vod_pos=0.66677, id_pos=4.0039e-06, vod_neg=-0.67792, id_neg=-4.0039e-06, idd_avg=0.00022252, id_pos_ua=4.0039, id_neg_ua=-4.0039, cal_us=14.253, offset_na=33.182, id_zero_na=-8.1649e-09, rt_kohm=167.92, power_uw=440.58
-whole ff_cold_high temp=-20: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.005572, id_zero=-7.7631e-18, vod_pos=0.66677, id_pos=4.0039e-06, vod_neg=-0.67792, id_neg=-4.0039e-06, idd_avg=0.00022252, id_pos_ua=4.0039, id_neg_ua=-4.0039, cal_us=14.253, offset_na=33.182, id_zero_na=-7.7631e-09, rt_kohm=167.92, power_uw=440.58
-whole ff_cold_high temp=27: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.0056858, id_zero=-9.1013e-18, vod_pos=0.64983, id_pos=3.8237e-06, vod_neg=-0.6612, id_neg=-3.8237e-06, idd_avg=0.00022248, id_pos_ua=3.8237, id_neg_ua=-3.8237, cal_us=14.253, offset_na=33.166, id_zero_na=-9.1013e-09, rt_kohm=171.44, power_uw=440.51
-whole ff_cold_high temp=85: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.005875, id_zero=-9.0844e-18, vod_pos=0.63222, id_pos=3.6035e-06, vod_neg=-0.64397, id_neg=-3.6035e-06, idd_avg=0.00022274, id_pos_ua=3.6035, id_neg_ua=-3.6035, cal_us=14.253, offset_na=33.178, id_zero_na=-9.0844e-09, rt_kohm=177.07, power_uw=441.03
+whole ff_cold_high: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.005572, id_zero=-4.4576e-18, vod_pos=0.70994, id_pos=4.2662e-06, vod_neg=-0.72109, id_neg=-4.2662e-06, idd_avg=0.00021781, idd_off=5.0269e-06, id_pos_ua=4.2662, id_neg_ua=-4.2662, cal_us=14.253, offset_na=33.222, id_zero_na=-4.4576e-09, rt_kohm=167.72, power_uw=431.26, powerdown_ua=5.0269
+whole ff_cold_high cwire=0: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.005572, id_zero=3.1302e-18, vod_pos=0.70994, id_pos=4.2662e-06, vod_neg=-0.72109, id_neg=-4.2662e-06, idd_avg=0.00021781, idd_off=5.0269e-06, id_pos_ua=4.2662, id_neg_ua=-4.2662, cal_us=14.253, offset_na=33.222, id_zero_na=3.1302e-09, rt_kohm=167.72, power_uw=431.26, powerdown_ua=5.0269
+whole ff_cold_high cwire=1e-11: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.005572, id_zero=-4.3464e-18, vod_pos=0.70994, id_pos=4.2662e-06, vod_neg=-0.72109, id_neg=-4.2662e-06, idd_avg=0.00021781, idd_off=5.0269e-06, id_pos_ua=4.2662, id_neg_ua=-4.2662, cal_us=14.253, offset_na=33.222, id_zero_na=-4.3465e-09, rt_kohm=167.72, power_uw=431.26, powerdown_ua=5.0269
+whole ff_cold_high temp=-20: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.005572, id_zero=-4.4576e-18, vod_pos=0.70994, id_pos=4.2662e-06, vod_neg=-0.72109, id_neg=-4.2662e-06, idd_avg=0.00021781, idd_off=5.0269e-06, id_pos_ua=4.2662, id_neg_ua=-4.2662, cal_us=14.253, offset_na=33.222, id_zero_na=-4.4576e-09, rt_kohm=167.72, power_uw=431.26, powerdown_ua=5.0269
+whole ff_cold_high temp=27: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.0056858, id_zero=1.8741e-18, vod_pos=0.70051, id_pos=4.1259e-06, vod_neg=-0.71188, id_neg=-4.1259e-06, idd_avg=0.00021757, idd_off=5.0495e-06, id_pos_ua=4.1259, id_neg_ua=-4.1259, cal_us=14.253, offset_na=33.219, id_zero_na=1.8741e-09, rt_kohm=171.16, power_uw=430.79, powerdown_ua=5.0495
+whole ff_cold_high temp=85: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.005875, id_zero=-5.9833e-19, vod_pos=0.69135, id_pos=3.9423e-06, vod_neg=-0.7031, id_neg=-3.9423e-06, idd_avg=0.00021762, idd_off=5.242e-06, id_pos_ua=3.9423, id_neg_ua=-3.9423, cal_us=14.253, offset_na=33.219, id_zero_na=-5.9833e-10, rt_kohm=176.86, power_uw=430.88, powerdown_ua=5.242
 row calibration_time, met on the schematic: 14.2527 us (at most 20) at ff_cold_high
-row power, met on the schematic: 440.581 uW (at most 500) at ff_cold_high
-row function_typical, met on the schematic: 167.922 kOhm (at least 160, at most 240) at ff_cold_high
-row function_corners, met on the schematic: 167.922 kOhm (at least 160, at most 240) at ff_cold_high
-row offset_source, met on the schematic: 33.1821 nA (at most 200) at ff_cold_high cwire=0; 2 values from 33.182 to 33.182
+row power, met on the schematic: 431.261 uW (at most 500) at ff_cold_high
+row function_typical, met on the schematic: 167.717 kOhm (at least 160, at most 240) at ff_cold_high
+row function_corners, met on the schematic: 167.717 kOhm (at least 160, at most 240) at ff_cold_high
+row offset_source, met on the schematic: 33.2225 nA (at most 200) at ff_cold_high cwire=0; 2 values from 33.222 to 33.222
 row calibration_time_source, met on the schematic: 14.2527 us (at most 20) at ff_cold_high cwire=0; 2 values from 14.253 to 14.253
 row calibration_temperature, met on the schematic: 14.2527 us (at most 20) at ff_cold_high temp=-20; 3 values from 14.253 to 14.253
-whole ff_hot_low: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.0076917, id_zero=-1.5515e-17, vod_pos=0.83392, id_pos=3.5628e-06, vod_neg=-0.84931, id_neg=-3.5628e-06, idd_avg=0.000211, id_pos_ua=3.5628, id_neg_ua=-3.5628, cal_us=14.253, offset_na=32.561, id_zero_na=-1.5515e-08, rt_kohm=236.22, power_uw=341.82
-whole ff_hot_low cwire=0: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.0076917, id_zero=-9.5503e-18, vod_pos=0.83392, id_pos=3.5628e-06, vod_neg=-0.84931, id_neg=-3.5628e-06, idd_avg=0.000211, id_pos_ua=3.5628, id_neg_ua=-3.5628, cal_us=14.253, offset_na=32.561, id_zero_na=-9.5503e-09, rt_kohm=236.22, power_uw=341.82
-whole ff_hot_low cwire=1e-11: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.0076917, id_zero=-1.7678e-17, vod_pos=0.83392, id_pos=3.5628e-06, vod_neg=-0.84931, id_neg=-3.5628e-06, idd_avg=0.000211, id_pos_ua=3.5628, id_neg_ua=-3.5628, cal_us=14.253, offset_na=32.561, id_zero_na=-1.7678e-08, rt_kohm=236.22, power_uw=341.82
-whole ff_hot_low temp=-20: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.0072496, id_zero=-1.1389e-17, vod_pos=0.88082, id_pos=3.9656e-06, vod_neg=-0.89531, id_neg=-3.9656e-06, idd_avg=0.00020896, id_pos_ua=3.9656, id_neg_ua=-3.9656, cal_us=14.253, offset_na=32.373, id_zero_na=-1.1389e-08, rt_kohm=223.94, power_uw=338.52
-whole ff_hot_low temp=27: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.0074218, id_zero=-1.9307e-17, vod_pos=0.85825, id_pos=3.7858e-06, vod_neg=-0.87309, id_neg=-3.7858e-06, idd_avg=0.00021007, id_pos_ua=3.7858, id_neg_ua=-3.7858, cal_us=14.253, offset_na=32.458, id_zero_na=-1.9307e-08, rt_kohm=228.66, power_uw=340.31
-whole ff_hot_low temp=85: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.0076917, id_zero=-1.5515e-17, vod_pos=0.83392, id_pos=3.5628e-06, vod_neg=-0.84931, id_neg=-3.5628e-06, idd_avg=0.000211, id_pos_ua=3.5628, id_neg_ua=-3.5628, cal_us=14.253, offset_na=32.561, id_zero_na=-1.5515e-08, rt_kohm=236.22, power_uw=341.82
+whole ff_hot_low: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.0076917, id_zero=-1.0845e-17, vod_pos=0.91407, id_pos=3.906e-06, vod_neg=-0.92945, id_neg=-3.906e-06, idd_avg=0.00020803, idd_off=5.1878e-06, id_pos_ua=3.906, id_neg_ua=-3.906, cal_us=14.253, offset_na=32.594, id_zero_na=-1.0845e-08, rt_kohm=235.99, power_uw=337, powerdown_ua=5.1878
+whole ff_hot_low cwire=0: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.0076917, id_zero=-2.1159e-18, vod_pos=0.91407, id_pos=3.906e-06, vod_neg=-0.92945, id_neg=-3.906e-06, idd_avg=0.00020803, idd_off=5.1878e-06, id_pos_ua=3.906, id_neg_ua=-3.906, cal_us=14.253, offset_na=32.594, id_zero_na=-2.1159e-09, rt_kohm=235.99, power_uw=337, powerdown_ua=5.1878
+whole ff_hot_low cwire=1e-11: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.0076917, id_zero=-1.3452e-17, vod_pos=0.91407, id_pos=3.906e-06, vod_neg=-0.92945, id_neg=-3.906e-06, idd_avg=0.00020803, idd_off=5.1878e-06, id_pos_ua=3.906, id_neg_ua=-3.906, cal_us=14.253, offset_na=32.594, id_zero_na=-1.3452e-08, rt_kohm=235.99, power_uw=337, powerdown_ua=5.1878
+whole ff_hot_low temp=-20: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.0072496, id_zero=-2.7484e-18, vod_pos=0.93844, id_pos=4.2272e-06, vod_neg=-0.95294, id_neg=-4.2272e-06, idd_avg=0.00020593, idd_off=5.0202e-06, id_pos_ua=4.2272, id_neg_ua=-4.2272, cal_us=14.253, offset_na=32.405, id_zero_na=-2.7484e-09, rt_kohm=223.72, power_uw=333.61, powerdown_ua=5.0202
+whole ff_hot_low temp=27: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.0074218, id_zero=8.1203e-18, vod_pos=0.92635, id_pos=4.0889e-06, vod_neg=-0.94119, id_neg=-4.0889e-06, idd_avg=0.00020697, idd_off=5.0305e-06, id_pos_ua=4.0889, id_neg_ua=-4.0889, cal_us=14.253, offset_na=32.499, id_zero_na=8.1202e-09, rt_kohm=228.37, power_uw=335.3, powerdown_ua=5.0305
+whole ff_hot_low temp=85: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.0076917, id_zero=-1.0845e-17, vod_pos=0.91407, id_pos=3.906e-06, vod_neg=-0.92945, id_neg=-3.906e-06, idd_avg=0.00020803, idd_off=5.1878e-06, id_pos_ua=3.906, id_neg_ua=-3.906, cal_us=14.253, offset_na=32.594, id_zero_na=-1.0845e-08, rt_kohm=235.99, power_uw=337, powerdown_ua=5.1878
 row calibration_time, met on the schematic: 14.2528 us (at most 20) at ff_hot_low
-row power, met on the schematic: 341.823 uW (at most 500) at ff_hot_low
-row function_typical, met on the schematic: 236.225 kOhm (at least 160, at most 240) at ff_hot_low
-row function_corners, met on the schematic: 236.225 kOhm (at least 160, at most 240) at ff_hot_low
-row offset_source, met on the schematic: 32.5609 nA (at most 200) at ff_hot_low cwire=0; 2 values from 32.561 to 32.561
+row power, met on the schematic: 337.003 uW (at most 500) at ff_hot_low
+row function_typical, met on the schematic: 235.985 kOhm (at least 160, at most 240) at ff_hot_low
+row function_corners, met on the schematic: 235.985 kOhm (at least 160, at most 240) at ff_hot_low
+row offset_source, met on the schematic: 32.594 nA (at most 200) at ff_hot_low cwire=0; 2 values from 32.594 to 32.594
 row calibration_time_source, met on the schematic: 14.2528 us (at most 20) at ff_hot_low cwire=0; 2 values from 14.253 to 14.253
 row calibration_temperature, met on the schematic: 14.2529 us (at most 20) at ff_hot_low temp=-20; 3 values from 14.253 to 14.253
-whole sf_typical: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.0073186, id_zero=-7.947e-18, vod_pos=1.0334, id_pos=4.6228e-06, vod_neg=-1.048, id_neg=-4.6228e-06, idd_avg=0.00022221, id_pos_ua=4.6228, id_neg_ua=-4.6228, cal_us=14.253, offset_na=32.509, id_zero_na=-7.947e-09, rt_kohm=225.12, power_uw=399.98
-whole sf_typical cwire=0: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.0073186, id_zero=-2.6444e-18, vod_pos=1.0334, id_pos=4.6228e-06, vod_neg=-1.048, id_neg=-4.6228e-06, idd_avg=0.00022221, id_pos_ua=4.6228, id_neg_ua=-4.6228, cal_us=14.253, offset_na=32.509, id_zero_na=-2.6444e-09, rt_kohm=225.12, power_uw=399.98
-whole sf_typical cwire=1e-11: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.0073186, id_zero=-9.3365e-18, vod_pos=1.0334, id_pos=4.6228e-06, vod_neg=-1.048, id_neg=-4.6228e-06, idd_avg=0.00022221, id_pos_ua=4.6228, id_neg_ua=-4.6228, cal_us=14.253, offset_na=32.509, id_zero_na=-9.3365e-09, rt_kohm=225.12, power_uw=399.98
-whole sf_typical temp=-20: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.0071523, id_zero=5.2423e-18, vod_pos=1.0553, id_pos=4.8227e-06, vod_neg=-1.0696, id_neg=-4.8227e-06, idd_avg=0.00022235, id_pos_ua=4.8227, id_neg_ua=-4.8227, cal_us=14.253, offset_na=32.465, id_zero_na=5.2423e-09, rt_kohm=220.31, power_uw=400.24
-whole sf_typical temp=27: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.0073186, id_zero=-7.947e-18, vod_pos=1.0334, id_pos=4.6228e-06, vod_neg=-1.048, id_neg=-4.6228e-06, idd_avg=0.00022221, id_pos_ua=4.6228, id_neg_ua=-4.6228, cal_us=14.253, offset_na=32.509, id_zero_na=-7.947e-09, rt_kohm=225.12, power_uw=399.98
-whole sf_typical temp=85: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.007578, id_zero=2.4257e-18, vod_pos=1.0118, id_pos=4.3808e-06, vod_neg=-1.0269, id_neg=-4.3808e-06, idd_avg=0.00022217, id_pos_ua=4.3808, id_neg_ua=-4.3808, cal_us=14.253, offset_na=32.568, id_zero_na=2.4257e-09, rt_kohm=232.68, power_uw=399.9
+whole sf_typical: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.0073186, id_zero=-7.3818e-20, vod_pos=1.0956, id_pos=4.9099e-06, vod_neg=-1.1102, id_neg=-4.9099e-06, idd_avg=0.00021915, idd_off=5.0219e-06, id_pos_ua=4.9099, id_neg_ua=-4.9099, cal_us=14.253, offset_na=32.581, id_zero_na=-7.3818e-11, rt_kohm=224.62, power_uw=394.47, powerdown_ua=5.0219
+whole sf_typical cwire=0: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.0073186, id_zero=5.4445e-18, vod_pos=1.0956, id_pos=4.9099e-06, vod_neg=-1.1102, id_neg=-4.9099e-06, idd_avg=0.00021915, idd_off=5.0219e-06, id_pos_ua=4.9099, id_neg_ua=-4.9099, cal_us=14.253, offset_na=32.581, id_zero_na=5.4445e-09, rt_kohm=224.62, power_uw=394.47, powerdown_ua=5.0219
+whole sf_typical cwire=1e-11: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.0073186, id_zero=-6.7133e-19, vod_pos=1.0956, id_pos=4.9099e-06, vod_neg=-1.1102, id_neg=-4.9099e-06, idd_avg=0.00021915, idd_off=5.0219e-06, id_pos_ua=4.9099, id_neg_ua=-4.9099, cal_us=14.253, offset_na=32.581, id_zero_na=-6.7133e-10, rt_kohm=224.62, power_uw=394.47, powerdown_ua=5.0219
+whole sf_typical temp=-20: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.0071523, id_zero=1.4085e-17, vod_pos=1.1074, id_pos=5.0685e-06, vod_neg=-1.1217, id_neg=-5.0685e-06, idd_avg=0.00021961, idd_off=5.0217e-06, id_pos_ua=5.0685, id_neg_ua=-5.0685, cal_us=14.253, offset_na=32.526, id_zero_na=1.4086e-08, rt_kohm=219.9, power_uw=395.29, powerdown_ua=5.0217
+whole sf_typical temp=27: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.0073186, id_zero=-7.3818e-20, vod_pos=1.0956, id_pos=4.9099e-06, vod_neg=-1.1102, id_neg=-4.9099e-06, idd_avg=0.00021915, idd_off=5.0219e-06, id_pos_ua=4.9099, id_neg_ua=-4.9099, cal_us=14.253, offset_na=32.581, id_zero_na=-7.3818e-11, rt_kohm=224.62, power_uw=394.47, powerdown_ua=5.0219
+whole sf_typical temp=85: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.007578, id_zero=1.1831e-17, vod_pos=1.0846, id_pos=4.7059e-06, vod_neg=-1.0997, id_neg=-4.7059e-06, idd_avg=0.00021887, idd_off=5.0272e-06, id_pos_ua=4.7059, id_neg_ua=-4.7059, cal_us=14.253, offset_na=32.652, id_zero_na=1.1831e-08, rt_kohm=232.08, power_uw=393.98, powerdown_ua=5.0272
 row calibration_time, met on the schematic: 14.2527 us (at most 20) at sf_typical
-row power, met on the schematic: 399.979 uW (at most 500) at sf_typical
-row function_typical, met on the schematic: 225.124 kOhm (at least 160, at most 240) at sf_typical
-row function_corners, met on the schematic: 225.124 kOhm (at least 160, at most 240) at sf_typical
-row offset_source, met on the schematic: 32.5091 nA (at most 200) at sf_typical cwire=0; 2 values from 32.509 to 32.509
+row power, met on the schematic: 394.472 uW (at most 500) at sf_typical
+row function_typical, met on the schematic: 224.625 kOhm (at least 160, at most 240) at sf_typical
+row function_corners, met on the schematic: 224.625 kOhm (at least 160, at most 240) at sf_typical
+row offset_source, met on the schematic: 32.5812 nA (at most 200) at sf_typical cwire=0; 2 values from 32.581 to 32.581
 row calibration_time_source, met on the schematic: 14.2527 us (at most 20) at sf_typical cwire=0; 2 values from 14.253 to 14.253
 row calibration_temperature, met on the schematic: 14.2528 us (at most 20) at sf_typical temp=-20; 3 values from 14.253 to 14.253
-whole fs_typical: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.0054216, id_zero=-8.4691e-18, vod_pos=0.53875, id_pos=3.2339e-06, vod_neg=-0.54959, id_neg=-3.2339e-06, idd_avg=0.00020738, id_pos_ua=3.2339, id_neg_ua=-3.2339, cal_us=14.253, offset_na=32.219, id_zero_na=-8.4691e-09, rt_kohm=168.27, power_uw=373.29
-whole fs_typical cwire=0: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.0054216, id_zero=-9.6225e-18, vod_pos=0.53875, id_pos=3.2339e-06, vod_neg=-0.54959, id_neg=-3.2339e-06, idd_avg=0.00020738, id_pos_ua=3.2339, id_neg_ua=-3.2339, cal_us=14.253, offset_na=32.219, id_zero_na=-9.6225e-09, rt_kohm=168.27, power_uw=373.29
-whole fs_typical cwire=1e-11: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.0054216, id_zero=-1.125e-17, vod_pos=0.53875, id_pos=3.2339e-06, vod_neg=-0.54959, id_neg=-3.2339e-06, idd_avg=0.00020738, id_pos_ua=3.2339, id_neg_ua=-3.2339, cal_us=14.253, offset_na=32.219, id_zero_na=-1.125e-08, rt_kohm=168.27, power_uw=373.29
-whole fs_typical temp=-20: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.0052939, id_zero=-4.9005e-18, vod_pos=0.55631, id_pos=3.4033e-06, vod_neg=-0.56689, id_neg=-3.4033e-06, idd_avg=0.00020622, id_pos_ua=3.4033, id_neg_ua=-3.4033, cal_us=14.253, offset_na=32.081, id_zero_na=-4.9005e-09, rt_kohm=165.01, power_uw=371.19
-whole fs_typical temp=27: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.0054216, id_zero=-8.4691e-18, vod_pos=0.53875, id_pos=3.2339e-06, vod_neg=-0.54959, id_neg=-3.2339e-06, idd_avg=0.00020738, id_pos_ua=3.2339, id_neg_ua=-3.2339, cal_us=14.253, offset_na=32.219, id_zero_na=-8.4691e-09, rt_kohm=168.27, power_uw=373.29
-whole fs_typical temp=85: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.0056245, id_zero=-6.1363e-19, vod_pos=0.52301, id_pos=3.0203e-06, vod_neg=-0.53426, id_neg=-3.0203e-06, idd_avg=0.00020834, id_pos_ua=3.0204, id_neg_ua=-3.0204, cal_us=14.253, offset_na=32.136, id_zero_na=-6.1363e-10, rt_kohm=175.02, power_uw=375.01
+whole fs_typical: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.0054216, id_zero=1.8176e-17, vod_pos=0.59019, id_pos=3.5441e-06, vod_neg=-0.60103, id_neg=-3.5441e-06, idd_avg=0.00020367, idd_off=5.0503e-06, id_pos_ua=3.5441, id_neg_ua=-3.5441, cal_us=14.253, offset_na=32.26, id_zero_na=1.8176e-08, rt_kohm=168.06, power_uw=366.6, powerdown_ua=5.0503
+whole fs_typical cwire=0: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.0054216, id_zero=2.0254e-17, vod_pos=0.59019, id_pos=3.5441e-06, vod_neg=-0.60103, id_neg=-3.5441e-06, idd_avg=0.00020367, idd_off=5.0503e-06, id_pos_ua=3.5441, id_neg_ua=-3.5441, cal_us=14.253, offset_na=32.26, id_zero_na=2.0254e-08, rt_kohm=168.06, power_uw=366.6, powerdown_ua=5.0503
+whole fs_typical cwire=1e-11: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.0054216, id_zero=1.9259e-17, vod_pos=0.59019, id_pos=3.5441e-06, vod_neg=-0.60103, id_neg=-3.5441e-06, idd_avg=0.00020367, idd_off=5.0503e-06, id_pos_ua=3.5441, id_neg_ua=-3.5441, cal_us=14.253, offset_na=32.26, id_zero_na=1.9259e-08, rt_kohm=168.06, power_uw=366.6, powerdown_ua=5.0503
+whole fs_typical temp=-20: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.0052939, id_zero=1.6519e-17, vod_pos=0.59962, id_pos=3.6708e-06, vod_neg=-0.61021, id_neg=-3.6708e-06, idd_avg=0.00020234, idd_off=5.0218e-06, id_pos_ua=3.6708, id_neg_ua=-3.6708, cal_us=14.253, offset_na=32.125, id_zero_na=1.6519e-08, rt_kohm=164.79, power_uw=364.22, powerdown_ua=5.0218
+whole fs_typical temp=27: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.0054216, id_zero=1.8176e-17, vod_pos=0.59019, id_pos=3.5441e-06, vod_neg=-0.60103, id_neg=-3.5441e-06, idd_avg=0.00020367, idd_off=5.0503e-06, id_pos_ua=3.5441, id_neg_ua=-3.5441, cal_us=14.253, offset_na=32.26, id_zero_na=1.8176e-08, rt_kohm=168.06, power_uw=366.6, powerdown_ua=5.0503
+whole fs_typical temp=85: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.0056245, id_zero=1.9859e-17, vod_pos=0.58415, id_pos=3.3715e-06, vod_neg=-0.5954, id_neg=-3.3715e-06, idd_avg=0.00020496, idd_off=5.5051e-06, id_pos_ua=3.3714, id_neg_ua=-3.3714, cal_us=14.253, offset_na=32.153, id_zero_na=1.9859e-08, rt_kohm=174.93, power_uw=368.94, powerdown_ua=5.5051
 row calibration_time, met on the schematic: 14.253 us (at most 20) at fs_typical
-row power, met on the schematic: 373.292 uW (at most 500) at fs_typical
-row function_typical, met on the schematic: 168.272 kOhm (at least 160, at most 240) at fs_typical
-row function_corners, met on the schematic: 168.272 kOhm (at least 160, at most 240) at fs_typical
-row offset_source, met on the schematic: 32.219 nA (at most 200) at fs_typical cwire=0; 2 values from 32.219 to 32.219
+row power, met on the schematic: 366.597 uW (at most 500) at fs_typical
+row function_typical, met on the schematic: 168.057 kOhm (at least 160, at most 240) at fs_typical
+row function_corners, met on the schematic: 168.057 kOhm (at least 160, at most 240) at fs_typical
+row offset_source, met on the schematic: 32.2604 nA (at most 200) at fs_typical cwire=0; 2 values from 32.26 to 32.26
 row calibration_time_source, met on the schematic: 14.253 us (at most 20) at fs_typical cwire=0; 2 values from 14.253 to 14.253
 row calibration_temperature, met on the schematic: 14.253 us (at most 20) at fs_typical temp=-20; 3 values from 14.253 to 14.253
-whole ff_hot_low_res_low: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.0057579, id_zero=-1.4025e-17, vod_pos=0.62427, id_pos=3.5628e-06, vod_neg=-0.63579, id_neg=-3.5628e-06, idd_avg=0.00021124, id_pos_ua=3.5628, id_neg_ua=-3.5628, cal_us=14.253, offset_na=32.56, id_zero_na=-1.4024e-08, rt_kohm=176.84, power_uw=342.2
-whole ff_hot_low_res_low cwire=0: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.0057579, id_zero=-7.8068e-18, vod_pos=0.62427, id_pos=3.5628e-06, vod_neg=-0.63579, id_neg=-3.5628e-06, idd_avg=0.00021124, id_pos_ua=3.5628, id_neg_ua=-3.5628, cal_us=14.253, offset_na=32.56, id_zero_na=-7.8067e-09, rt_kohm=176.84, power_uw=342.2
-whole ff_hot_low_res_low cwire=1e-11: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.0057579, id_zero=-1.8252e-17, vod_pos=0.62427, id_pos=3.5628e-06, vod_neg=-0.63579, id_neg=-3.5628e-06, idd_avg=0.00021124, id_pos_ua=3.5628, id_neg_ua=-3.5628, cal_us=14.253, offset_na=32.56, id_zero_na=-1.8252e-08, rt_kohm=176.84, power_uw=342.2
-whole ff_hot_low_res_low temp=-20: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.0054271, id_zero=-9.626e-18, vod_pos=0.65939, id_pos=3.9656e-06, vod_neg=-0.67025, id_neg=-3.9656e-06, idd_avg=0.00020921, id_pos_ua=3.9656, id_neg_ua=-3.9656, cal_us=14.253, offset_na=32.372, id_zero_na=-9.626e-09, rt_kohm=167.65, power_uw=338.92
-whole ff_hot_low_res_low temp=27: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.005556, id_zero=-1.0602e-17, vod_pos=0.64249, id_pos=3.7858e-06, vod_neg=-0.6536, id_neg=-3.7858e-06, idd_avg=0.00021031, id_pos_ua=3.7858, id_neg_ua=-3.7858, cal_us=14.253, offset_na=32.457, id_zero_na=-1.0603e-08, rt_kohm=171.18, power_uw=340.7
-whole ff_hot_low_res_low temp=85: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.0057579, id_zero=-1.4025e-17, vod_pos=0.62427, id_pos=3.5628e-06, vod_neg=-0.63579, id_neg=-3.5628e-06, idd_avg=0.00021124, id_pos_ua=3.5628, id_neg_ua=-3.5628, cal_us=14.253, offset_na=32.56, id_zero_na=-1.4024e-08, rt_kohm=176.84, power_uw=342.2
+whole ff_hot_low_res_low: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.0057579, id_zero=-1.1052e-17, vod_pos=0.68428, id_pos=3.906e-06, vod_neg=-0.69579, id_neg=-3.906e-06, idd_avg=0.00020826, idd_off=5.1885e-06, id_pos_ua=3.906, id_neg_ua=-3.906, cal_us=14.253, offset_na=32.593, id_zero_na=-1.1052e-08, rt_kohm=176.66, power_uw=337.38, powerdown_ua=5.1885
+whole ff_hot_low_res_low cwire=0: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.0057579, id_zero=-1.0854e-18, vod_pos=0.68428, id_pos=3.906e-06, vod_neg=-0.69579, id_neg=-3.906e-06, idd_avg=0.00020826, idd_off=5.1885e-06, id_pos_ua=3.906, id_neg_ua=-3.906, cal_us=14.253, offset_na=32.593, id_zero_na=-1.0854e-09, rt_kohm=176.66, power_uw=337.38, powerdown_ua=5.1885
+whole ff_hot_low_res_low cwire=1e-11: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.0057579, id_zero=-1.4819e-17, vod_pos=0.68428, id_pos=3.906e-06, vod_neg=-0.69579, id_neg=-3.906e-06, idd_avg=0.00020826, idd_off=5.1885e-06, id_pos_ua=3.906, id_neg_ua=-3.906, cal_us=14.253, offset_na=32.593, id_zero_na=-1.482e-08, rt_kohm=176.66, power_uw=337.38, powerdown_ua=5.1885
+whole ff_hot_low_res_low temp=-20: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.0054271, id_zero=-1.2947e-18, vod_pos=0.70253, id_pos=4.2272e-06, vod_neg=-0.71339, id_neg=-4.2272e-06, idd_avg=0.00020618, idd_off=5.0203e-06, id_pos_ua=4.2272, id_neg_ua=-4.2272, cal_us=14.253, offset_na=32.405, id_zero_na=-1.2947e-09, rt_kohm=167.48, power_uw=334.02, powerdown_ua=5.0203
+whole ff_hot_low_res_low temp=27: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.005556, id_zero=-4.9029e-18, vod_pos=0.69348, id_pos=4.0889e-06, vod_neg=-0.70459, id_neg=-4.0889e-06, idd_avg=0.00020722, idd_off=5.0305e-06, id_pos_ua=4.0889, id_neg_ua=-4.0889, cal_us=14.253, offset_na=32.499, id_zero_na=-4.9029e-09, rt_kohm=170.96, power_uw=335.69, powerdown_ua=5.0305
+whole ff_hot_low_res_low temp=85: t_en=1.0005e-06, t_done=1.5253e-05, vod_zero=-0.0057579, id_zero=-1.1052e-17, vod_pos=0.68428, id_pos=3.906e-06, vod_neg=-0.69579, id_neg=-3.906e-06, idd_avg=0.00020826, idd_off=5.1885e-06, id_pos_ua=3.906, id_neg_ua=-3.906, cal_us=14.253, offset_na=32.593, id_zero_na=-1.1052e-08, rt_kohm=176.66, power_uw=337.38, powerdown_ua=5.1885
 row calibration_time, met on the schematic: 14.2528 us (at most 20) at ff_hot_low_res_low
-row power, met on the schematic: 342.205 uW (at most 500) at ff_hot_low_res_low
-row function_typical, met on the schematic: 176.838 kOhm (at least 160, at most 240) at ff_hot_low_res_low
-row function_corners, met on the schematic: 176.838 kOhm (at least 160, at most 240) at ff_hot_low_res_low
-row offset_source, met on the schematic: 32.5604 nA (at most 200) at ff_hot_low_res_low cwire=0; 2 values from 32.56 to 32.56
+row power, met on the schematic: 337.384 uW (at most 500) at ff_hot_low_res_low
+row function_typical, met on the schematic: 176.659 kOhm (at least 160, at most 240) at ff_hot_low_res_low
+row function_corners, met on the schematic: 176.659 kOhm (at least 160, at most 240) at ff_hot_low_res_low
+row offset_source, met on the schematic: 32.5934 nA (at most 200) at ff_hot_low_res_low cwire=0; 2 values from 32.593 to 32.593
 row calibration_time_source, met on the schematic: 14.2528 us (at most 20) at ff_hot_low_res_low cwire=0; 2 values from 14.253 to 14.253
 row calibration_temperature, met on the schematic: 14.2529 us (at most 20) at ff_hot_low_res_low temp=-20; 3 values from 14.253 to 14.253
 ```
