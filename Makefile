@@ -39,16 +39,17 @@ build/model/ciia_amp.osdi: model/ciia_amp.va
 	@mkdir -p build/model
 	openvaf $< -o $@
 
-# Draw the buffer core in Magic
+# Draw each leaf that has a layout script in Magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := $(patsubst layout/%.tcl,%,$(filter-out layout/devices.tcl,$(wildcard layout/ciia_*.tcl)))
 
-layout: build/layout/ciia_buffer.gds
+layout: $(patsubst %,build/layout/%.gds,$(DRAWN))
 
-build/layout/ciia_buffer.gds: layout/ciia_buffer.tcl
+build/layout/%.gds: layout/%.tcl layout/devices.tcl
 	@mkdir -p build/layout
-	rm -rf build/layout/cells $@
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ciia_buffer.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
-	@grep '^layout:' build/layout/magic.log
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	@grep '^layout:' build/layout/$*.log
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
 # Picture of the drawn core for the documents

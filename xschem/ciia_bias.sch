@@ -631,7 +631,6 @@ C {lab_wire.sym} 3180 -150 0 0 {name=l52 sig_type=std_logic lab=vu1}
 C {lab_wire.sym} 3180 -50 0 0 {name=l53 sig_type=std_logic lab=vu2}
 C {lab_wire.sym} 3180 50 0 0 {name=l54 sig_type=std_logic lab=vu3}
 T {Bias, enable and power-good} -700 -700 0 0 0.6 0.6 {}
-T {Drawn by draw_ciia_bias.py beside this sheet. Change the script and run it again, not the sheet.} -700 -630 0 0 0.25 0.25 {}
 T {Enable and power-down switches} -700 -540 0 0 0.3 0.3 {}
 T {MENP, MENN: enable inverter} -700 -40 0 0 0.2 0.2 {}
 T {Reference and nmos outputs} -700 800 0 0 0.3 0.3 {}

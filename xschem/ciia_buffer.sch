@@ -704,7 +704,6 @@ C {lab_wire.sym} 2870 730 0 0 {name=l42 sig_type=std_logic lab=z1b}
 C {lab_wire.sym} 3070 730 0 0 {name=l43 sig_type=std_logic lab=z2a}
 C {lab_wire.sym} 3220 730 0 0 {name=l44 sig_type=std_logic lab=z2b}
 T {Common-mode separation buffer} -600 -1150 0 0 0.6 0.6 {}
-T {Drawn by draw_ciia_buffer.py beside this sheet. Change the script and run it again, not the sheet.} -600 -1080 0 0 0.25 0.25 {}
 T {MPL: 12 uA, the gm of MLA at this current sets the kk pole} -560 -875 0 0 0.2 0.2 {}
 T {MPQ: Iq, 5.8 uA through MNR, copied by MN1 and MN2;} -560 -850 0 0 0.2 0.2 {}
 T {46.2 wide, because Iq follows the MPQ to MNS ratio fivefold} -560 -825 0 0 0.2 0.2 {}

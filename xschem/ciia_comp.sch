@@ -381,7 +381,6 @@ C {lab_wire.sym} 50 140 0 0 {name=l18 sig_type=std_logic lab=tail}
 C {lab_wire.sym} 100 0 0 0 {name=l19 sig_type=std_logic lab=xn}
 C {lab_wire.sym} -170 10 0 0 {name=l20 sig_type=std_logic lab=xp}
 T {StrongARM comparator} -640 -560 0 0 0.6 0.6 {}
-T {Drawn by draw_ciia_comp.py beside this sheet. Change the script and run it again, not the sheet.} -640 -490 0 0 0.25 0.25 {}
 T {M1, M2: 8/2 (16 um2), 1.2 mV sigma of the pair} 180 60 0 0 0.2 0.2 {}
 T {with the kit 3.36 mV um, regular Vt for its lower mismatch} 180 85 0 0 0.2 0.2 {}
 T {MT: 2/0.15, fast tail switch, the pair sets the current} 40 290 0 0 0.2 0.2 {}

@@ -344,7 +344,6 @@ C {lab_wire.sym} 1000 20 0 0 {name=l28 sig_type=std_logic lab=stage1_n}
 C {lab_wire.sym} 300 -20 0 0 {name=l29 sig_type=std_logic lab=stage1_p}
 C {lab_wire.sym} 310 370 0 0 {name=l30 sig_type=std_logic lab=tail}
 T {Fully differential transimpedance amplifier} -400 -1000 0 0 0.6 0.6 {}
-T {Drawn by draw_ciia_tia.py beside this sheet. Change the script and run it again, not the sheet.} -400 -930 0 0 0.25 0.25 {}
 T {MREF: 5 uA diode, L 2 for matching and output resistance} -380 640 0 0 0.2 0.2 {}
 T {M1P, M1N: 16/0.5, 10 uA at gm/ID near 20 for gm and low noise} -160 40 0 0 0.2 0.2 {}
 T {MLP, MLN: 12.5 uA load at low gm/ID to keep noise and CM loop gain down} 40 -170 0 0 0.2 0.2 {}

@@ -259,7 +259,6 @@ SIGNOFF OPEN means that everything that failed is on the pending list
 | `make layout-png` | renders `doc/ciia_buffer_layout.png` from that GDS |
 | `make ramp-slow CORNER=ss_cold SAMPLES=0` | a 1 ms supply ramp with en high on the whole circuit, outside CI (record in `doc/failures.rst`) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI, recorded in `doc/crossings.md` |
-| `python3 xschem/draw_ciia_tia.py` | redraws `xschem/ciia_tia.sch` from its device table, which you change instead of the sheet; each leaf cell has such a script, all on `xschem/schematic.py` |
 | `signoff sim signoff/ciia.toml BENCH --corner tt` | one bench at one corner, while designing |
 
 ## Documents
