@@ -11,9 +11,13 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 OSDI = ROOT / "build" / "model" / "ciia_amp.osdi"
-BLOCKS = ["buffer", "tia", "dac", "comp", "bias"]
+BLOCKS = ["buffer", "tia", "tia_loaded", "dac", "comp", "bias"]
+TRANSFER = "rt_curve.txt"
+TRANSFER_POINTS = 17
 PINS = "vdd vss inp inn outp outn ibias en clk cmp pg en_i clk_i hold t0 t1 t2 t3 t4 t5"
 
 SPICEINIT = """set num_threads=1
@@ -78,28 +82,28 @@ def corner_lines(header):
 
 
 def chain_deck(header, netlist):
-    """The rt bench as it stands, then the transfer at 17 points for the records.
+    """The rt bench on transistors, with its 17-point transfer for the linearity record."""
+    return before_end(with_circuit(ROOT / "benches" / "rt.sp", header, netlist), ".param curves=1")
 
-    The sweep stops half a step past the end, because rounding can drop the last point.
+
+def read_transfer(path):
+    """Pin current and output of the rt bench's transfer, as its wrdata writes them.
+
+    wrdata repeats the sweep before every vector, so the file holds four columns.
     """
-    text = with_circuit(ROOT / "benches" / "rt.sp", header, netlist)
-    transfer = """
-* Transfer for the linearity record
-let step = $level / 8
-let stop = $level + step / 2
-set step = "$&step"
-set stop = "$&stop"
-dc vidiff -$level $stop $step
-let vod = v(outp) - v(outn)
-let id = i(vsense_p) - i(vsense_n)
-set wr_singlescale
-set wr_vecnames
-wrdata chain_transfer.txt id vod
-"""
-    head, separator, tail = text.rpartition("\n.endc")
-    if not separator:
-        raise BenchError("benches/rt.sp has no .endc")
-    return head + "\n" + transfer.strip() + separator + tail
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path}: {error}") from None
+    if table.shape != (TRANSFER_POINTS, 4):
+        raise BenchError(f"{path} holds {table.shape[0]} rows of {table.shape[1]} columns, "
+                         f"expected {TRANSFER_POINTS} rows of 4")
+    if not np.all(np.isfinite(table)) or not np.array_equal(table[:, 0], table[:, 2]):
+        raise BenchError(f"{path} is not one sweep of finite values")
+    current, vod = table[:, 1], table[:, 3]
+    if np.any(np.diff(current) <= 0):
+        raise BenchError(f"{path}: the pin current does not rise through the sweep")
+    return current, vod
 
 
 def model_card(parameters):
@@ -110,12 +114,13 @@ def model_card(parameters):
             ".ends ciia_core\n")
 
 
-def model_deck(header):
-    """The rt bench with the fitted model where the transistor core stands."""
-    title, _, body = (ROOT / "benches" / "rt.sp").read_text().partition("\n")
+def model_deck(header, bench):
+    """A bench with the fitted model where the transistor core stands."""
+    deck = ROOT / "benches" / f"{bench}.sp"
+    title, _, body = deck.read_text().partition("\n")
     include = re.compile(r"^\.include\s+spice/ciia_amp\.spice\s*$", re.MULTILINE)
     if not include.search(body):
-        raise BenchError("benches/rt.sp no longer includes spice/ciia_amp.spice")
+        raise BenchError(f"benches/{bench}.sp no longer includes spice/ciia_amp.spice")
     body = include.sub(".include model_core.spice", body)
     return before_end(f"{title} (model)\n{body}", corner_lines(header))
 
@@ -152,9 +157,14 @@ def main():
         print(f"model: {corner}: block run {block}", flush=True)
         run_deck(work, block, with_circuit(ROOT / "benches" / "model" / f"{block}.sp", header, netlist))
 
-    # Measure the transistor chain as the rt bench does
-    print(f"model: {corner}: transistor chain, trim search then -4 and +4 uA", flush=True)
+    # Measure the transistor chain as the rt and ac benches do
+    print(f"model: {corner}: transistor chain, trim search, -4 and +4 uA, then the transfer", flush=True)
+    (work / TRANSFER).unlink(missing_ok=True)
     chain = figures(run_deck(work, "chain", chain_deck(header, netlist)), ["code", "rt_kohm", "id_span_ua"])
+    read_transfer(work / TRANSFER)
+    print(f"model: {corner}: transistor chain, AC at mid code", flush=True)
+    chain_ac = figures(run_deck(work, "chain_ac", with_circuit(ROOT / "benches" / "ac.sp", header, netlist)),
+                       ["bw_mhz"])
 
     # Fit the model from the block runs alone
     print(f"model: {corner}: fitting", flush=True)
@@ -164,7 +174,9 @@ def main():
 
     # Run the model with the same bridge and search
     print(f"model: {corner}: model run, trim search then -4 and +4 uA", flush=True)
-    model = figures(run_deck(work, "model_rt", model_deck(header)), ["code", "rt_kohm", "id_span_ua"])
+    model = figures(run_deck(work, "model_rt", model_deck(header, "rt")), ["code", "rt_kohm", "id_span_ua"])
+    print(f"model: {corner}: model run, AC at mid code", flush=True)
+    model_ac = figures(run_deck(work, "model_ac", model_deck(header, "ac")), ["bw_mhz"])
     for name, result in (("model", model), ("transistor", chain)):
         if abs(result["id_span_ua"] - 8) > 0.2:
             raise BenchError(f"the {name} run spans {result['id_span_ua']} uA at the pins, not 8 uA")
@@ -172,11 +184,16 @@ def main():
     rt_model = model["rt_kohm"]
     rt_transistor = chain["rt_kohm"]
     block_product = 0.5 * parameters["buffer_gain"] * parameters["rt_tia"] / 1e3
+    bw_model = model_ac["bw_mhz"]
+    bw_transistor = chain_ac["bw_mhz"]
     results = {
         "rt_model_kohm": rt_model,
         "rt_transistor_kohm": rt_transistor,
         "rt_error_pct": 100 * abs(rt_model - rt_transistor) / rt_transistor,
         "rt_blocks_kohm": block_product,
+        "bw_model_mhz": bw_model,
+        "bw_transistors_mhz": bw_transistor,
+        "bw_error_pct": 100 * abs(bw_model - bw_transistor) / bw_transistor,
         "code_model": model["code"],
         "code_transistor": chain["code"],
         "buffer_gain": parameters["buffer_gain"],

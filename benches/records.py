@@ -135,7 +135,7 @@ def figure(log, name):
 def fitted_run(run_folder, corner):
     """The model bench's folder at one corner, with its fit and its figures."""
     folder = run_folder / "spec" / "model" / corner
-    for name in ("parameters.json", "command.log", "header.spice", "chain_transfer.txt"):
+    for name in ("parameters.json", "command.log", "header.spice", model_bench.TRANSFER):
         if not (folder / name).is_file():
             raise RecordError(f"missing {folder / name}; the model bench did not finish")
     log = (folder / "command.log").read_text()
@@ -228,11 +228,11 @@ def record_corner(corner, run_folder, jobs):
     grid = np.linspace(-4e-6, 4e-6, 33)
     model_vod = np.interp(grid, current, vod)
     model_inl, model_slope = endpoint_inl(grid, model_vod)
-    chain = model_bench.fit.read_table(folder / "chain_transfer.txt", ("id", "vod"), 17)
-    chain_inl, chain_slope = endpoint_inl(chain["id"], chain["vod"])
+    chain_current, chain_vod = model_bench.read_transfer(folder / model_bench.TRANSFER)
+    chain_inl, chain_slope = endpoint_inl(chain_current, chain_vod)
     rows = [{"source": "model", "id_ua": i * 1e6, "vod_v": v, "inl_na": e} for i, v, e in zip(grid, model_vod, model_inl)]
     rows += [{"source": "transistors", "id_ua": i * 1e6, "vod_v": v, "inl_na": e}
-             for i, v, e in zip(chain["id"], chain["vod"], chain_inl)]
+             for i, v, e in zip(chain_current, chain_vod, chain_inl)]
     write_csv(RECORDS / f"linearity_{corner}.csv", ["source", "id_ua", "vod_v", "inl_na"], rows, command)
     print(f"records: {corner}: endpoint INL {np.max(np.abs(model_inl)):.3g} nA on the model, "
           f"{np.max(np.abs(chain_inl)):.3g} nA on the transistors", flush=True)
@@ -322,8 +322,8 @@ def summary():
         f"its residual lies within half a trim step ({LSB_NA / 2} nA) plus 5 nA, and every other run is listed",
         "as beyond the span. In the linearity record the model is calibrated at balance and the input is",
         "then ramped across +/-4 uA. The integral nonlinearity is taken against the line through the end",
-        "points and referred to the input. The transistor points are the 17-point transfer of the whole",
-        "circuit in the same model bench run.",
+        "points and referred to the input. The transistor points are the 17-point transfer that the rt",
+        "bench writes for the datasheet, run on the whole circuit in the same model bench run.",
         "",
         "You can rerun one corner with `make records CORNER=tt`.",
         "",

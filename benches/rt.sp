@@ -72,6 +72,8 @@ let rt_kohm = (vod[2] - vod[0]) / (id[2] - id[0]) / 1e3
 let id_span_ua = 1e6 * (id[2] - id[0])
 echo "id_span_ua = $&id_span_ua"
 echo "rt_kohm = $&rt_kohm"
+
+* Write the 17-point transfer for the datasheet plot and the model's linearity record
 if curves > 0
   let step = $level / 8
   let stop = $level + $level / 16

@@ -85,19 +85,41 @@ def normalised(coefficients, full_scale=FULL_SCALE):
     return offset, slope, second * full_scale / slope, third * full_scale ** 2 / slope
 
 
-def corner_frequency(frequency, magnitude):
-    """Frequency where the magnitude first falls 3 dB below its first point."""
+def pole_frequency(frequency, magnitude, tolerance=0.05):
+    """Corner of the one-pole response that best fits a magnitude table.
+
+    The first point sets the low-frequency level, and every point down to the -3 dB
+    crossing is fitted by least squares to (level / magnitude)^2 - 1 = (f / corner)^2,
+    so the roll-off below the crossing counts as well as the crossing itself.
+    """
+    if len(frequency) != len(magnitude) or len(frequency) < 4:
+        raise FitError("the AC table is too short for a pole")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise FitError("the AC table's frequencies do not rise from above zero")
     if np.any(magnitude <= 0):
         raise FitError("magnitude is not positive")
-    level = 20 * np.log10(magnitude / magnitude[0])
-    below = np.nonzero(level <= -3.0103)[0]
+
+    # Take the band from the first point to the -3 dB crossing
+    level = magnitude[0]
+    below = np.nonzero(magnitude < level / math.sqrt(2))[0]
     if len(below) == 0:
         raise FitError("the response never falls by 3 dB")
-    k = below[0]
-    if k == 0:
-        raise FitError("the response starts below its own level")
-    share = (-3.0103 - level[k - 1]) / (level[k] - level[k - 1])
-    return 10 ** (np.log10(frequency[k - 1]) + share * (np.log10(frequency[k]) - np.log10(frequency[k - 1])))
+    band = slice(0, below[0])
+    excess = (level / magnitude[band]) ** 2 - 1
+    squared = frequency[band] ** 2
+    if np.count_nonzero(excess > 0.02) < 3:
+        raise FitError("the AC table holds too few points on the roll-off")
+
+    # Fit the corner, then refuse a response that is not one pole in the band
+    inverse = np.sum(excess * squared) / np.sum(squared ** 2)
+    if not inverse > 0:
+        raise FitError("the response does not roll off")
+    corner = 1 / math.sqrt(inverse)
+    fitted = level / np.sqrt(1 + squared / corner ** 2)
+    deviation = np.max(np.abs(fitted / magnitude[band] - 1))
+    if deviation > tolerance:
+        raise FitError(f"the response departs {100 * deviation:.3g} % from one pole below its -3 dB point")
+    return corner
 
 
 def fit_buffer(dc, cm, ac, full_scale=FULL_SCALE):
@@ -130,7 +152,7 @@ def fit_buffer(dc, cm, ac, full_scale=FULL_SCALE):
         "cm_gain": 0.5 * diff_step / cm_step,
         "vpin": zero(dc["pin_vcm"]),
         "icm_ref": zero(dc["pin_cm"]),
-        "f_buffer": corner_frequency(ac["scale"], ac["gain"]),
+        "f_buffer": pole_frequency(ac["scale"], ac["gain"]),
         "idd_buffer": zero(dc["supply"]),
     }
 
@@ -181,7 +203,7 @@ def fit_tia(dc, up, down, ac, vdd, full_scale=FULL_SCALE):
         "cm_k2": common[2] * full_scale ** 2,
         "out_high": high,
         "out_low": low,
-        "f_tia": corner_frequency(ac["scale"], ac["rt"]),
+        "f_tia": pole_frequency(ac["scale"], ac["rt"]),
         "idd_tia": np.polynomial.polynomial.polyval(0.0, polynomial(current, dc["supply"], 2)),
     }
 

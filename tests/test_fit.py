@@ -180,6 +180,47 @@ def test_comparator_without_a_trip(tmp_path):
         fit.fit_comparator(fit.read_table(tmp_path / "comp_ramp.txt", ("diff", "q")), VDD)
 
 
+@pytest.mark.parametrize("corner", [0.8e6, 3e6, 25e6])
+def test_pole_known_answer(corner):
+    print(f"fit: one-pole table with its corner at {corner / 1e6:g} MHz")
+    frequency = np.logspace(4, 9, 101)
+    found = fit.pole_frequency(frequency, single_pole(frequency, corner, 2e5))
+    print(f"fit: corner {found / 1e6:.6g} MHz")
+    assert found == pytest.approx(corner, rel=0.002)
+
+
+def test_pole_of_a_second_order_response():
+    print("fit: two poles a decade apart give nearly the lower one")
+    frequency = np.logspace(4, 9, 101)
+    magnitude = single_pole(frequency, 3e6, 1.0) * single_pole(frequency, 30e6, 1.0)
+    assert fit.pole_frequency(frequency, magnitude) == pytest.approx(3e6, rel=0.03)
+
+
+@pytest.mark.parametrize("damage", ["reversed", "swapped", "garbled", "flat", "peaked"])
+def test_bad_pole_table_raises(tmp_path, damage):
+    print(f"fit: buffer AC table {damage}")
+    write_blocks(tmp_path)
+    frequency = np.logspace(4, 9, 101)
+    gain = single_pole(frequency, F_BUFFER, GAIN)
+    path = tmp_path / "buffer_ac.txt"
+    if damage == "reversed":
+        write_table(path, ["frequency", "gain"], [frequency[::-1], gain[::-1]])
+    elif damage == "swapped":
+        write_table(path, ["frequency", "gain"], [gain, frequency])
+    elif damage == "garbled":
+        lines = path.read_text().splitlines()
+        lines[40] = lines[40].replace(".", ",", 1)
+        path.write_text("\n".join(lines) + "\n")
+    elif damage == "flat":
+        low = frequency < F_BUFFER / 4
+        write_table(path, ["frequency", "gain"], [frequency[low], gain[low]])
+    else:
+        ratio = frequency / F_BUFFER
+        write_table(path, ["frequency", "gain"], [frequency, GAIN / np.abs(1 - ratio ** 2 + 0.3j * ratio)])
+    with pytest.raises(fit.FitError):
+        fit.fit_folder(tmp_path, VDD)
+
+
 @pytest.mark.parametrize("damage", ["missing", "garbled", "nan", "short", "column", "codes"])
 def test_bad_input_raises(tmp_path, damage):
     print(f"fit: block outputs with a {damage} input")

@@ -1,4 +1,4 @@
-model block: TIA transimpedance, output common mode, swing and pole
+model block: TIA transimpedance, output common mode and swing
 
 * Supplies and bias
 vdd vdd 0 {vdd}
@@ -14,7 +14,7 @@ cload_p outp 0 2p
 cload_n outn 0 2p
 
 * Differential input current, into sum_p and out of sum_n
-iin sum_n sum_p dc 0 ac 1
+iin sum_n sum_p dc 0
 
 .control
 set wr_singlescale
@@ -30,11 +30,6 @@ dc iin 0 30u 1u
 wrdata tia_swing_up.txt outp outn
 dc iin 0 -30u -1u
 wrdata tia_swing_down.txt outp outn
-
-* Transimpedance against frequency
-ac dec 20 10k 1g
-let rt = mag(v(outp) - v(outn))
-wrdata tia_ac.txt rt
 
 * Supply current with the bias removed
 alter ibias dc = 0
