@@ -156,7 +156,7 @@ set top_bias_pmos {
         {XMPCB  sky130_fd_pr__pfet_01v8_lvt 1 4 1  vdd vb_pcas vb_pcas}
     }
     pbias_b {
-        {XMPQ   sky130_fd_pr__pfet_01v8_lvt 7.7 4 6  vdd ib_buf G}
+        {XMPQ   sky130_fd_pr__pfet_01v8_lvt 7.54 4 6 vdd ib_buf G}
         {XMPREF sky130_fd_pr__pfet_01v8_lvt 8 4 5  vdd ib_buf ib_buf}
         {XMPN   sky130_fd_pr__pfet_01v8_lvt 8 4 5  vdd ib_buf nbc}
         {XMPNC  sky130_fd_pr__pfet_01v8_lvt 8 4 2  vdd ib_buf vb_ncas}
@@ -166,11 +166,11 @@ set top_bias_pmos {
 # Sensing pair and replica in their own well on K
 set pair {
     pair {
-        {XDPA   sky130_fd_pr__pfet_01v8_lvt 2.5 2 1 K K K}
-        {XM1    sky130_fd_pr__pfet_01v8_lvt 2.5 2 4 K inp pd}
-        {XMR1   sky130_fd_pr__pfet_01v8_lvt 2.5 2 4 K B B}
-        {XM2    sky130_fd_pr__pfet_01v8_lvt 2.5 2 4 K inn pd}
-        {XDPB   sky130_fd_pr__pfet_01v8_lvt 2.5 2 1 K K K}
+        {XDPA   sky130_fd_pr__pfet_01v8_lvt 2.5 4 1 K K K}
+        {XM1    sky130_fd_pr__pfet_01v8_lvt 2.5 4 4 K inp pd}
+        {XMR1   sky130_fd_pr__pfet_01v8_lvt 2.5 4 4 K B B}
+        {XM2    sky130_fd_pr__pfet_01v8_lvt 2.5 4 4 K inn pd}
+        {XDPB   sky130_fd_pr__pfet_01v8_lvt 2.5 4 1 K K K}
     }
 }
 
@@ -233,14 +233,14 @@ set sink_family {A {M3 inp} B {M4 inn}}
 set sinks {}
 set count [dict create A 0 B 0]
 foreach {row units} $sink_pattern {
-    set devices [list [list X${row}_dummy_left sky130_fd_pr__nfet_01v8_lvt 9.4 8 1 vss vss vss]]
+    set devices [list [list X${row}_dummy_left sky130_fd_pr__nfet_01v8_lvt 14.1 12 1 vss vss vss]]
     foreach unit $units {
         lassign [dict get $sink_family $unit] prefix drain
         set letter [string index "ABCDEFGH" [dict get $count $unit]]
         dict incr count $unit
-        lappend devices [list X$prefix$letter sky130_fd_pr__nfet_01v8_lvt 9.4 8 1 vss kk $drain]
+        lappend devices [list X$prefix$letter sky130_fd_pr__nfet_01v8_lvt 14.1 12 1 vss kk $drain]
     }
-    lappend devices [list X${row}_dummy_right sky130_fd_pr__nfet_01v8_lvt 9.4 8 1 vss vss vss]
+    lappend devices [list X${row}_dummy_right sky130_fd_pr__nfet_01v8_lvt 14.1 12 1 vss vss vss]
     lappend sinks $row $devices
 }
 

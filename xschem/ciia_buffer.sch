@@ -461,7 +461,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 350 -780 0 0 {name=MPL L=4 W=96 nf=12 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 550 -780 0 0 {name=MPQ L=4 W=46.2 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 550 -780 0 0 {name=MPQ L=4 W=45.24 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -471,35 +471,35 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -400 400 0 0 {name=CINP model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -140 400 0 0 {name=CINN model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 900 0 0 {name=M3A L=8 W=9.4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 900 0 0 {name=M3A L=12 W=14.1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 900 0 0 {name=M3B L=8 W=9.4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 900 0 0 {name=M3B L=12 W=14.1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 900 0 0 {name=M3C L=8 W=9.4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 900 0 0 {name=M3C L=12 W=14.1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 900 0 0 {name=M3D L=8 W=9.4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 900 0 0 {name=M3D L=12 W=14.1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 900 0 0 {name=M4A L=8 W=9.4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 900 0 0 {name=M4A L=12 W=14.1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 900 0 0 {name=M4B L=8 W=9.4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 900 0 0 {name=M4B L=12 W=14.1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 900 0 0 {name=M4C L=8 W=9.4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 900 0 0 {name=M4C L=12 W=14.1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 900 0 0 {name=M4D L=8 W=9.4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 900 0 0 {name=M4D L=12 W=14.1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -591,11 +591,11 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 3200 800 0 0 {name=MF2B L=4 W=12 nf=1 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 400 0 0 {name=M1 L=2 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 400 0 0 {name=M1 L=4 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1150 400 0 0 {name=M2 L=2 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1150 400 0 0 {name=M2 L=4 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -603,7 +603,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 620 0 0 {name=MNPD L=4 W=5 nf=1 mult=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 400 0 0 {name=MR1 L=2 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 400 0 0 {name=MR1 L=4 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -706,20 +706,20 @@ C {lab_wire.sym} 3220 730 0 0 {name=l44 sig_type=std_logic lab=z2b}
 T {Common-mode separation buffer} -600 -1150 0 0 0.6 0.6 {}
 T {MPL: 12 uA, the gm of MLA at this current sets the kk pole} -560 -875 0 0 0.2 0.2 {}
 T {MPQ: Iq, 5.8 uA through MNR, copied by MN1 and MN2;} -560 -850 0 0 0.2 0.2 {}
-T {46.2 wide, because Iq follows the MPQ to MNS ratio fivefold} -560 -825 0 0 0.2 0.2 {}
+T {45.24 wide, because Iq follows the MPQ to MNS ratio sevenfold} -560 -825 0 0 0.2 0.2 {}
 T {MPT: tail 15 uA, pair 2 x 5 uA and MR1 5 uA} -560 -800 0 0 0.2 0.2 {}
 T {CINP, CINN: 0.29 pF MIM floor} -560 500 0 0 0.2 0.2 {}
 T {on the input capacitance} -560 525 0 0 0.2 0.2 {}
-T {M3A to M3D, M4A to M4D: four 75 um2 units a side,} -20 1010 0 0 0.2 0.2 {}
-T {sigma(dgm/gm) near 0.3 % at 16 uA} -20 1035 0 0 0.2 0.2 {}
+T {M3A to M3D, M4A to M4D: four 169 um2 units a side, long at the W/L of 9.4/8,} -20 1010 0 0 0.2 0.2 {}
+T {so gm/ID stays and the split error falls as 1/L, sigma(dgm/gm) near 0.2 % at 16 uA} -20 1035 0 0 0.2 0.2 {}
 T {MN1, MN2: gm/ID near 20} 1130 -300 0 0 0.2 0.2 {}
 T {at 5 to 6.5 uA for the input pole} 1130 -275 0 0 0.2 0.2 {}
 T {MP1A to MP2C: 24/2 at 6 uA, low Vsg leaves MN1 its Vds} 1000 -1000 0 0 0.2 0.2 {}
 T {MP1AC to MP2CC: 24/1 cascodes} 1000 -975 0 0 0.2 0.2 {}
 T {MF1A to MF2B: 12/4 at 6 uA, long for matching} 2700 1010 0 0 0.2 0.2 {}
 T {MF1AC to MF2BC: 12/1 cascodes} 2700 1035 0 0 0.2 0.2 {}
-T {M1, M2, MR1: 10/2 at 5 uA, narrow so that} 860 240 0 0 0.2 0.2 {}
-T {Vsg sets the pins low, wells on K} 860 265 0 0 0.2 0.2 {}
+T {M1, M2, MR1: 10/4 at 5 uA, long so that} 860 240 0 0 0.2 0.2 {}
+T {Vsg sets the pins 0.11 V lower for MPQ at fs, wells on K} 860 265 0 0 0.2 0.2 {}
 T {MNPD: holds the pair drains near B,} 1140 700 0 0 0.2 0.2 {}
 T {so M1 and MR1 see one Vds} 1140 725 0 0 0.2 0.2 {}
 T {MNR: copy of MN1} 1610 490 0 0 0.2 0.2 {}
