@@ -367,7 +367,7 @@ proc capacitor_pair {left right size left_nets right_nets inner top} {
     }
 }
 lassign [dict get $group_box pmos] x1 y1 x2 y2
-capacitor_pair XCSP XCSN 5 {cm_sense outp} {cm_sense outn} [expr {$x2 + 2.0}] [expr {$y2 - 1.5}]
+capacitor_pair XCSP XCSN 9.5 {cm_sense outp} {cm_sense outn} [expr {$x2 + 2.0}] [expr {$y2 - 1.5}]
 lassign [dict get $group_box pair] x1 y1 x2 y2
 capacitor_pair XCFP XCFN 15 {sum_p outn} {sum_n outp} [expr {$x2 + 2.0}] [expr {$y2 - 1.5}]
 capacitor_pair XCCP XCCN 26.5 {miller_p outp} {miller_n outn} 1.0 [expr {$group_top + 1.5}]

@@ -302,8 +302,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 880 80 3 0 {name=CCP model=cap_mim_m3_1 W=26.5
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1180 160 3 0 {name=CCN model=cap_mim_m3_1 W=26.5 L=26.5 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 650 -480 3 0 {name=CFP model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 650 -760 3 0 {name=CFN model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2460 240 0 0 {name=CSP model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2460 460 2 1 {name=CSN model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2460 240 0 0 {name=CSP model=cap_mim_m3_1 W=9.5 L=9.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2460 460 2 1 {name=CSN model=cap_mim_m3_1 W=9.5 L=9.5 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 100 0 0 {name=ME1 L=1 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -353,7 +353,7 @@ T {Vdsat well below the 0.41 V low swing} 980 665 0 0 0.2 0.2 {}
 T {RZP, RZN: 5 kOhm nulling resistor, zero near the output pole} 700 110 0 0 0.2 0.2 {}
 T {CCP, CCN: 1.4 pF Miller cap, differential crossover near 9 MHz} 1000 200 0 0 0.2 0.2 {}
 T {CFP, CFN: Cf 0.45 pF, Rf Cf pole near 3.5 MHz, so a 10 pF sensor still leaves 1.35 MHz} 400 -830 0 0 0.2 0.2 {}
-T {CSP, CSN: 50 fF across the sense resistor} 2200 620 0 0 0.2 0.2 {}
+T {CSP, CSN: 180 fF across the sense resistor, large against the drawn sense node} 2200 620 0 0 0.2 0.2 {}
 T {cancels its pole with the gate load} 2200 645 0 0 0.2 0.2 {}
 T {MCTAIL: 2 units, 10 uA tail of the CM error amplifier} 2600 640 0 0 0.2 0.2 {}
 T {ME1, ME2: 4/1, 5 uA, narrow and long so the CM loop crosses near the DM loop} 2600 230 0 0 0.2 0.2 {}
