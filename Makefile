@@ -10,12 +10,14 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
 .PHONY: all netlists rtl model layout layout-png unit flow signoff test ramp-slow crossings records datasheet clean
 
-CONFIGS := signoff/ciia.toml signoff/ciia_skew.toml signoff/ciia_buffer.toml signoff/ciia_tia.toml
+CONFIGS := signoff/ciia.toml signoff/ciia_skew.toml signoff/ciia_buffer.toml signoff/ciia_tia.toml signoff/ciia_dac.toml
 
-# Build, then run the whole-circuit bench at tt without mismatch
+# Build, then run the whole-circuit bench once at tt without mismatch
 all: netlists rtl layout
-	signoff sim signoff/ciia.toml whole --corner tt --samples 0
-	@cat build/signoff/ciia.sim.whole/spec/table.md
+	@echo "whole: one calibrated run at tt, 27 C, 2 pF of wiring (about a minute on one core)"
+	signoff sim signoff/ciia.toml whole --corner tt --samples 0 --at temp=27 --at cwire=2e-12
+	@echo "whole: rows by name"
+	@column -s, -t build/signoff/ciia.sim.whole/spec/values.csv
 
 # Netlist each leaf as a subcircuit
 netlists: $(NETLISTS)

@@ -16,8 +16,8 @@ CROSSINGS = [
     ("ss_hot_low", "ss", 1.62, 85, "high", "slow and hot at the lowest supply, resistors high"),
     ("ff_cold_high", "ff", 1.98, -20, "low", "fast and cold at the highest supply, resistors low"),
     ("ff_hot_low", "ff", 1.62, 85, "high", "fast and hot at the lowest supply, resistors high"),
-    ("sf_typical", "sf", 1.8, 27, "high", "slow NMOS and fast PMOS, resistors high"),
-    ("fs_typical", "fs", 1.8, 27, "low", "fast NMOS and slow PMOS, resistors low"),
+    ("sf_typical", "sf", 1.8, 27, "high", "fast NMOS and slow PMOS, resistors high"),
+    ("fs_typical", "fs", 1.8, 27, "low", "slow NMOS and fast PMOS, resistors low"),
     ("ff_hot_low_res_low", "ff", 1.62, 85, "low", "fast and hot at the lowest supply, resistors low"),
 ]
 

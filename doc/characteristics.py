@@ -14,6 +14,7 @@ END = "<!-- characteristics: end -->"
 # Rows of the datasheet, in order: configuration, row, parameter, conditions
 ROWS = [
     ("ciia", "transimpedance", "Transimpedance Rt", "-4 to +4 uA, trimmed, icm 10 and 30 uA"),
+    ("ciia", "transimpedance_mismatch", "Transimpedance Rt, resistor corners", "16 mismatch samples"),
     ("ciia", "function_corners", "Transimpedance Rt, whole circuit", "calibrated, then -4 and +4 uA steps"),
     ("ciia", "bandwidth", "-3 dB bandwidth", "2 pF wiring, icm 10 and 30 uA"),
     ("ciia", "bandwidth_source", "-3 dB bandwidth", "0 and 10 pF wiring"),
@@ -37,12 +38,21 @@ ROWS = [
     ("ciia", "pm_separation_source", "Phase margin, separation loop", "0 and 10 pF wiring"),
     ("ciia", "model_transimpedance", "Model against transistor Rt", "same corner"),
     ("ciia", "model_rt", "Model transimpedance", "parameters from block runs"),
+    ("ciia", "model_bandwidth", "Model against transistor bandwidth", "same corner, 2 pF wiring"),
     ("ciia_buffer", "buffer_gain", "Buffer core current gain", "100 kHz, into a virtual ground"),
+    ("ciia_tia", "tia_rt", "TIA transimpedance alone", "current sources at the summing nodes"),
+    ("ciia_dac", "dac_cell_span", "DAC span alone, at the input", "codes 0 to 63, virtual grounds"),
+    ("ciia_comp", "comp_offset_cell", "Comparator offset alone", "16 mismatch samples"),
+    ("ciia_skew", "skew_cg_quiescent", "Common-gate current, skewed corners", "fs and sf, icm 10 and 30 uA"),
+    ("ciia_skew", "skew_bandwidth", "-3 dB bandwidth, skewed corners", "10 pF wiring"),
+    ("ciia_skew", "skew_pm_cmfb", "Phase margin, CMFB loop, skewed corners", "icm at the corner"),
+    ("ciia_skew", "skew_pm_separation", "Phase margin, separation loop, skewed corners", "0 and 10 pF wiring"),
+    ("ciia_skew", "skew_calibration", "Enable to done, skewed corners", "fs, 1.62 V, 16 mismatch samples"),
 ]
 
 # Benches that hold no drawn block, and those that are not transistor runs
-SCHEMATIC_ONLY = {"dac_span", "dac_step", "pg_supply_level", "pg_reference"}
-MODEL = {"model_transimpedance", "model_rt"}
+SCHEMATIC_ONLY = {"pg_supply_level", "pg_reference"}
+MODEL = {"model_transimpedance", "model_rt", "model_bandwidth"}
 
 
 class TableError(Exception):
@@ -78,9 +88,9 @@ def typical(entries):
 def source(config, row):
     if row in MODEL:
         return "model"
-    if config == "ciia_buffer" or row not in SCHEMATIC_ONLY:
-        return "extracted core"
-    return "schematic"
+    if row in SCHEMATIC_ONLY:
+        return "schematic"
+    return "extracted"
 
 
 def number(value):
@@ -90,11 +100,13 @@ def number(value):
 
 
 def table(runs, label):
-    values = {config: read_values(runs / config / "spec" / "values.csv") for config in ("ciia", "ciia_buffer")}
+    configs = sorted({config for config, *_rest in ROWS})
+    values = {config: read_values(runs / config / "spec" / "values.csv") for config in configs}
     lines = [
         f"Figures from {label}.",
         "Minimum and maximum are taken over the five corners, every condition of the row and",
-        "every mismatch sample, and typical is the median at tt without mismatch.",
+        "every mismatch sample, and typical is the median at tt without mismatch (none for the",
+        "skewed corners).",
         "",
         "| Parameter | Conditions | Min | Typ | Max | Unit | Source |",
         "|---|---|---|---|---|---|---|",
@@ -120,7 +132,7 @@ def fill(document, text):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("runs", type=Path, help="build/signoff of a signoff run on both configurations")
+    parser.add_argument("runs", type=Path, help="build/signoff of a signoff run on every configuration")
     parser.add_argument("label", help="the run, as the datasheet names it")
     parser.add_argument("--datasheet", type=Path, default=Path("doc/datasheet.md"))
     args = parser.parse_args()

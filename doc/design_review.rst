@@ -10,7 +10,9 @@ source capacitances, added cases 16 to 24. A fresh review of the revised circuit
 which ran it at skewed process corners at 1.62 V and both ends of the temperature
 range, added cases 25 to 28, of which 25 and 26 stay open after three recorded
 attempts. A fresh review of the model, the logic flow, the datasheet curves and the
-narrower sensing pair added cases 29 onwards. Each row gives the failing case, its
+narrower sensing pair added cases 29 to 33. Runs of the signed-off design with other
+mismatch draws and at the skewed corners, and a reading of its model, make target and
+sources, added cases 34 onwards. Each row gives the failing case, its
 severity, the fix, and the bench or run of this project that covers it. Where the
 covering part is not built yet, the row says so and the item stands in the pending
 list (``signoff/pending``).
@@ -319,3 +321,96 @@ list (``signoff/pending``).
      - A tool fault. The pending row ``netlist_label`` says so, and the README and the
        datasheet mark the figures by their source.
      - ``signoff/pending``.
+   * - 34
+     - CMRR with other mismatch draws: seed 777 gave 41.4 dB at ss_cold and icm 10 uA
+       against 43.0 dB for the project's seed, and 15 of 224 sample runs over two other
+       seeds were under the 46 dB aim. A wider sink gains nothing, because σVth falls
+       as 1/√W while gm/ID rises as √W.
+     - serious
+     - Sinks from 9.4/8 to 14.1/12, 2.25 times the area at the same W/L and gm/ID. On
+       the schematics at ss_cold, 1.62 V, icm 10 uA the worst of 16 samples went from
+       43.05 to 45.25 dB with the project's seed, from 46.15 to 46.79 dB with seed 777,
+       and reads 45.47 dB with seed 4242. Both loop margins stay above 64 degrees at 0
+       and 10 pF. The 46 dB aim is not reached in every draw.
+     - ``cmrr`` and ``cmrr_corners`` rows; stretch row ``cmrr_aim`` (46 dB, 16 samples,
+       every corner), which fails on the old design; the seeds above, recorded in the
+       failure notes.
+   * - 35
+     - With mismatch the transimpedance leaves its limits at the resistor corners:
+       157.55 kOhm with the project's seed and 158.81 kOhm with seed 777 at
+       ss_cold_res_low (6 and 3 of 32 runs under 160).
+     - serious
+     - Not mended. The PMOS output mirrors (pfet_01v8_lvt, whose threshold mismatch is
+       twice the NMOS one) give 1.0 % of the 1.07 % sigma, and shrinking it to 0.55 %
+       takes four times their area, whose capacitance costs the bandwidth at 10 pF
+       (failure notes, transimpedance with mismatch at the resistor corners).
+     - Project row ``transimpedance_mismatch`` (16 samples at ff_hot_res_high and
+       ss_cold_res_low), listed in ``signoff/pending``.
+   * - 36
+     - At fs, 1.62 V, 85 C and icm 30 uA the pins sat at 0.85 V, the Iq source MPQ left
+       saturation and the common-gate stages carried 3.37 uA; at fs and -20 C the
+       supply detector trips at 1.622 V on a slow ramp, so the part never calibrates
+       at 1.62 V. The crossings record named fs fast NMOS and slow PMOS, the reverse of
+       the kit's parameters.
+     - serious
+     - Partly mended. The pair and replica at 10/4 lower the pins by 0.11 V at every
+       corner, and MPQ re-centred at 45.24 um holds the common-gate current at 4.14 to
+       7.96 uA over the locked and skewed corners. The detector is unchanged: its trip
+       falls 160 mV from -20 to 85 C, against about 60 mV for the paths it guards,
+       which leaves no window at the cold corners (failure notes, skewed process at the
+       lowest supply, second round). A PMOS drop in the K to kk shifter, as the review
+       proposed, moves the PMOS spread onto the tail at sf (K at 1.55 V).
+     - Configuration ``signoff/ciia_skew.toml``: fs and sf at 1.62 and 1.98 V, -20 and
+       85 C; common-gate current, bandwidth at 10 pF and four loop margins at every
+       skewed corner; calibration and offset over 16 samples at fs, 1.62 V, icm 30 uA.
+       The calibration and offset rows are listed in ``signoff/pending``.
+   * - 37
+     - The model's -3 dB bandwidth was 13 to 17 % above the ac bench's, because the
+       TIA's pole was fitted with a fixed 1 pF on its summing nodes; it has no
+       common-mode path at 100 kHz.
+     - minor
+     - The TIA's pole is fitted from an AC run with the buffer and the DAC on its
+       summing nodes, by a least-squares one-pole fit. The user guide says what the
+       model does not carry.
+     - Project row ``model_bandwidth`` (5 % at most) at every corner;
+       ``tests/test_fit.py`` (known pole, second-order response, bad tables).
+   * - 38
+     - ``make`` ran six whole-circuit runs for about 6 minutes on one core with no
+       progress, its table named rows by description, and the README said that done
+       rises about 13 us after en (14.25 us in every run).
+     - minor
+     - One whole run at tt, 27 C and 2 pF with a progress line, the rows printed by
+       name, the text corrected. The user guide gains the supply rejection, the output
+       swing, the least en low time and the delay of done by missed clock cycles, each
+       from a bench.
+     - ``make`` on a clean clone; benches ``psrr``, ``swing``, ``en_pulse``.
+   * - 39
+     - A script wrote each schematic, and each sheet told the reader to change the
+       script.
+     - minor
+     - The scripts are removed and the sheets are the sources, edited in xschem.
+     - The five netlists were byte-identical before and after (``cmp``).
+   * - 40
+     - The model bench appended its own 17-point transfer sweep to the rt deck, while
+       the rt deck wrote the same sweep for the datasheet.
+     - minor
+     - The model bench runs the rt deck with curves=1 and reads its sweep, which the
+       linearity record and the plot share.
+     - ``tests/test_transfer.py``; the model bench at every corner.
+   * - 41
+     - With the TIA drawn, its sense node carries about 20 fF more wiring and coupling,
+       and the CMFB loop's margin fell from 60.7 to 52.9 degrees at ff_hot and
+       ss_cold_res_low (capacitors low).
+     - serious
+     - The sense capacitors went from 5 to 9.5 um (50 to 180 fF), so the loop's lead
+       outweighs the drawn node: 60.2 and 60.5 degrees there.
+     - Locked row ``pm_cmfb`` on the extracted TIA at every corner; skew row
+       ``skew_pm_cmfb``.
+   * - 42
+     - With the TIA drawn, a slip in its schematic no longer reaches the benches, which
+       simulate the extracted layout, so the planted Rf fault in the schematic would go
+       uncaught.
+     - minor
+     - The Rf fault is a patch of the TIA's layout script that draws every Rf segment
+       at half length.
+     - The two Rf faults of ``signoff/ciia.toml`` (transimpedance and model rows).

@@ -324,6 +324,101 @@ of mismatch it must stay below 1.62 V at fs and cold, while the amplifier needs 
 less process and temperature spread than MOS thresholds give (a bandgap), which the
 architecture does not have.
 
+Skewed process at the lowest supply, second round
+------------------------------------------------
+
+The skewed corners now have a configuration of their own (``signoff/ciia_skew.toml``),
+with fs and sf at 1.62 and 1.98 V and at -20 and 85 C. On the design above, its
+buffer bench gave a common-gate current of 3.37 uA at fs, 1.62 V, 85 C and icm 30 uA,
+and its ``bias_ramp`` bench a power-good trip of 1.622 V at fs and -20 C. The figures
+below are from ``signoff sim`` of the named bench on the schematics.
+
+1. A PMOS drop at M1's current density in the K to kk shifter, so that the pins follow
+   the NMOS alone, was worked through first. With the native follower that it needs
+   (an lvt follower puts the pins at Vgs(M3) + Vgs(MLA), near 1.1 V), the pins sit at
+   Vgs(M3) plus a small shift, and the pair's Vsg moves from the pins to K. K then
+   reads Vgs(M3) + Vsg(M1), 0.63 + 0.91 V at sf, 1.62 V, -20 C (Vsg of a 10/2 lvt
+   PMOS at 8 uA), which leaves the tail source MPT 70 mV. The PMOS spread of about
+   0.4 V from fs to sf moves from one path to another and does not go away. Not built.
+2. Native common-gate stages (nfet_03v3_nvt, 20/0.9) to lower G by about 0.4 V. The
+   replica MNR is a diode, and at a Vgs near zero its Vds is below the 0.1 V that weak
+   inversion needs, so it carries less than MN1: the common-gate current read 6.7 to
+   25.9 uA over the thirteen corners (buffer bench). Not kept.
+3. Sensing pair and replica at 10/4 instead of 10/2, which raises their Vsg and lowers
+   the pins by 0.11 to 0.12 V at every corner (0.727 V at fs, 1.62 V, 85 C, icm 30 uA),
+   and the Iq source MPQ re-centred from 46.2 to 45.24 um. A 2.5/8 pair lowered the pins
+   by 0.45 V and a 5/4 pair by 0.22 V, with common-gate currents of 12 to 37 uA and 6.5
+   to 11.5 uA, outside the 4 to 8 uA row. The current still follows the small Vsg
+   difference between M1 and MR1 steeply (about sevenfold in MPQ's share of MNS), so
+   MPQ was set to 45.24 um for 4.14 to 7.96 uA over the thirteen corners and both icm
+   (4.14 uA at fs, 1.98 V, -20 C, icm 30 uA). Kept. At fs, 85 C and icm 32 uA MPQ now
+   enters saturation near 1.50 V instead of 1.55 V (headroom bench).
+
+The supply detector is unchanged, and it still trips at 1.62 V at fs and -20 C on a
+slow ramp, so the whole circuit does not calibrate there at 1.62 V. Its trip falls by
+about 160 mV from -20 to 85 C at fs, while the paths it guards need about 1.53 to
+1.56 V cold and 1.41 to 1.50 V hot (headroom bench at icm 32 uA: the TIA's CMFB tail,
+the buffer's tail and MPQ). With 13 mV of margin and three sigma of the trip's
+mismatch (about 10 mV) on each side, the window at the cold corners is 1.575 to
+1.59 V, narrower than the detector's spread over fs and ss. A detector with the
+amplifier's own temperature slope, or a bandgap reference, is needed. The rows
+``skew_calibration`` and ``skew_offset`` stand in the pending list until then.
+
+CMRR in other mismatch draws
+----------------------------
+
+The project's fixed draw of 16 samples gave at least 43.0 dB of CMRR, but seed 777 gave
+41.4 dB at ss_cold and icm 10 uA, below the 46 dB that the design aims at. The sinks
+split the common-mode current by (gm/ID)·σVth, so a wider sink at the same current and
+length gains nothing. They went from 9.4/8 to 14.1/12, 2.25 times the area at the same
+W/L. The worst of 16 samples at ss_cold, 1.62 V, icm 10 uA (``signoff sim`` of cmrr on
+the schematics, with ``--seed``):
+
+==========  =============  =============
+Seed        Sinks 9.4/8    Sinks 14.1/12
+==========  =============  =============
+project     43.05 dB       45.25 dB
+777         46.15 dB       46.79 dB
+4242        not run        45.47 dB
+==========  =============  =============
+
+The separation loop keeps at least 64.6 degrees at 0 and 10 pF (ss_cold, ff_hot and tt,
+icm 10 and 30 uA) and the noise estimate at ss_cold_res_low is 4.95 pA/rtHz. The gain
+did not reach the 3.5 dB that the sinks alone would give, and what remains has not been
+traced. The separation loop's gain is only 16 to 18 dB at 10 Hz (loop_sep), so mismatch
+after the sinks may add to it. The 46 dB aim is not reached in every draw, and the
+stretch row ``cmrr_aim`` prints it.
+
+Transimpedance with mismatch at the resistor corners (open)
+-----------------------------------------------------------
+
+With 16 fixed-seed samples the transimpedance reads 157.55 to 165.51 kOhm at
+ss_cold_res_low (6 of 32 runs below 160, icm 10 and 30 uA) and up to 239.54 kOhm at
+ff_hot_res_high (``signoff sim`` of rt on the schematics, project row
+``transimpedance_mismatch``; seed 777 gives 158.81 kOhm and 3 runs below). A threshold
+step of 1 mV on each device of the buffer, one at a time, moves the transimpedance by
+0.367 % for each PMOS mirror diode (MP1A, MP2A), 0.183 % for each PMOS output
+(MP1B, MP1C, MP2B, MP2C) and 0.228 % for each NMOS folding device, and by less than
+0.005 % for the common-gate stages, cascodes and sinks (ss_cold_res_low, icm 10 uA).
+With the kit's threshold mismatch of 10.89 mV·um for pfet_01v8_lvt and 5.456 mV·um
+for nfet_01v8_lvt, the 24/2 PMOS mirror gives 1.0 % (sigma), the 12/4 NMOS mirror
+0.36 % and Rf 0.12 %, 1.07 % in all, as the samples show. The resistor corners and Rf's
+temperature coefficient take a ratio of 1.463 between the extremes without mismatch
+(161.85 and 236.75 kOhm), against 1.5 allowed, which leaves about ±1.25 % for 16
+samples, so the sigma must come below about 0.55 %. Four
+times the area of the PMOS mirror would do it, but it puts about 3 pF on d1 and d2,
+where the mirror's pole falls from about 19 to 5 MHz, below what the bandwidth row at
+10 pF allows. The attempts so far:
+
+1. The analysis above.
+2. PMOS mirrors at 48/4 (four times the area at the same W/L) and NMOS folding mirrors
+   at 12/8. At ss_cold_res_low the worst of 16 samples rose to 159.90 kOhm (1 of 32
+   runs below 160), but the bandwidth with 10 pF of wiring at ff_hot_res_high fell to
+   1.29 to 1.33 MHz, below the 1.35 MHz of the ``bandwidth_source`` row (``signoff
+   sim`` of rt and ac on the schematics). Not kept.
+
+The row stands in the pending list.
+
 Offset figure that mixed in the pin current
 -------------------------------------------
 

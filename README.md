@@ -29,7 +29,7 @@ and Icarus.
 | Pin | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| inp, inn | current in | sensor inputs, low impedance, held near 0.50 to 0.71 V at the locked corners and 0.35 to 0.85 V at the skewed ones; 10 to 30 uA of common-mode current each, ±2 uA of signal; 0 to 10 pF of source capacitance each; bridge balanced from en rising until done |
+| inp, inn | current in | sensor inputs, low impedance, held near 0.41 to 0.59 V at the locked corners and 0.26 to 0.73 V at the skewed ones; 10 to 30 uA of common-mode current each, ±2 uA of signal; 0 to 10 pF of source capacitance each; bridge balanced from en rising until done |
 | outp, outn | voltage out | common mode vdd/2, ±0.4 V each, for 2 pF each |
 | ibias | current in | 5 uA from vdd |
 | en | logic in | high enables the bias and starts calibration; low powers down and resets the logic; may be tied to vdd, because calibration then starts once the supply passes 1.43 to 1.59 V |
@@ -48,7 +48,9 @@ The logic is reset while en or power-good is low, and the reset is released thro
 flip-flops. The trim code starts at mid scale (100000), the logic waits 6 clock cycles for
 the loops to settle, and then tries one bit a cycle from the MSB. The comparator is strobed
 on each falling clock edge, and the logic takes its decision on the next rising edge. done
-rises about 13 us after en, and the comparator clock stops.
+rises 14 clock cycles after power-good, 14.25 us after en in the whole bench at every
+corner, and the comparator clock stops. A cycle that the clock misses during the search
+delays done by that cycle.
 
 While the search runs (hold low), the DAC adds one more 62.5 nA unit into sum_n, which
 is half a step at the input. It is switched out when the code is held, so the search

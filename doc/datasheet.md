@@ -33,7 +33,7 @@ on the output gives the search its decisions.
 | Pin | Direction | Conditions |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| inp, inn | current in | low impedance, held near 0.50 to 0.71 V at the five design corners and 0.35 to 0.85 V at the skewed process corners; 10 to 30 uA of common-mode current each and ±2 uA of signal (±4 uA differential); 0 to 10 pF of source capacitance each; the bridge must be balanced from en rising until done rises |
+| inp, inn | current in | low impedance, held near 0.41 to 0.59 V at the five design corners and 0.26 to 0.73 V at the skewed process corners; 10 to 30 uA of common-mode current each and ±2 uA of signal (±4 uA differential); 0 to 10 pF of source capacitance each; the bridge must be balanced from en rising until done rises |
 | outp, outn | voltage out | common mode vdd/2, ±0.4 V each, for up to 2 pF each |
 | ibias | current in | 5 uA drawn from vdd by your reference; counted in the block's power |
 | en | logic in | high enables the bias and starts calibration; low powers down and resets the logic at once |
