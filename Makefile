@@ -17,7 +17,7 @@ all: netlists rtl layout
 	@echo "whole: one calibrated run at tt, 27 C, 2 pF of wiring (about a minute on one core)"
 	signoff sim signoff/ciia.toml whole --corner tt --samples 0 --at temp=27 --at cwire=2e-12
 	@echo "whole: rows by name"
-	@column -s, -t build/signoff/ciia.sim.whole/spec/values.csv
+	@awk -F, '{printf "%-26s %-34s %12s %s\n", $$1, $$2, $$3, $$4}' build/signoff/ciia.sim.whole/spec/values.csv
 
 # Netlist each leaf as a subcircuit
 netlists: $(NETLISTS)
