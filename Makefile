@@ -10,7 +10,7 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
 .PHONY: all netlists rtl model layout layout-png unit flow signoff test ramp-slow crossings records datasheet clean
 
-CONFIGS := signoff/ciia.toml signoff/ciia_skew.toml signoff/ciia_buffer.toml signoff/ciia_tia.toml signoff/ciia_dac.toml
+CONFIGS := signoff/ciia.toml signoff/ciia_skew.toml signoff/ciia_buffer.toml signoff/ciia_tia.toml signoff/ciia_dac.toml signoff/ciia_comp.toml
 
 # Build, then run the whole-circuit bench once at tt without mismatch
 all: netlists rtl layout

@@ -8,7 +8,8 @@ N -100 80 -80 80 {lab=vss}
 N -80 80 -80 130 {lab=vss}
 N 80 80 100 80 {lab=vss}
 N 80 80 80 130 {lab=vss}
-N -640 80 -140 80 {lab=inp}
+N -640 80 -300 80 {lab=inp}
+N -160 80 -140 80 {lab=inp}
 N -640 170 160 170 {lab=inn}
 N 160 80 160 170 {lab=inn}
 N 140 80 160 80 {lab=inn}
@@ -18,7 +19,11 @@ N 0 270 20 270 {lab=vss}
 N 0 270 0 400 {lab=vss}
 N -100 110 -100 140 {lab=tail}
 N -100 140 0 140 {lab=tail}
-N 0 140 50 140 {lab=tail}
+N 0 140 40 140 {lab=tail}
+N 40 140 50 140 {lab=tail}
+N 40 140 40 210 {lab=tail}
+N 40 240 20 240 {lab=vss}
+N 40 270 20 270 {lab=vss}
 N 50 140 100 140 {lab=tail}
 N 100 110 100 140 {lab=tail}
 N 0 140 0 210 {lab=tail}
@@ -68,15 +73,32 @@ N 380 -300 380 -90 {lab=vdd}
 N -260 -170 -100 -170 {lab=outa}
 N 100 -170 260 -170 {lab=outb}
 N -380 -30 -380 10 {lab=xp}
-N -380 10 -170 10 {lab=xp}
+N -380 10 -260 10 {lab=xp}
+N -260 10 -170 10 {lab=xp}
+N -260 10 -260 50 {lab=xp}
+N -260 110 -260 140 {lab=tail}
+N -260 140 -100 140 {lab=tail}
+N -260 80 -240 80 {lab=vss}
+N -240 80 -240 130 {lab=vss}
 N -170 10 -100 10 {lab=xp}
 N 380 -30 380 10 {lab=xn}
-N 100 10 380 10 {lab=xn}
+N 100 10 260 10 {lab=xn}
+N 260 10 380 10 {lab=xn}
+N 260 10 260 50 {lab=xn}
+N 260 110 260 140 {lab=tail}
+N 100 140 260 140 {lab=tail}
+N 260 80 240 80 {lab=vss}
+N 240 80 240 130 {lab=vss}
+N 300 80 320 80 {lab=inn}
+N 320 80 320 170 {lab=inn}
+N 160 170 320 170 {lab=inn}
 N -480 -200 -300 -200 {lab=clk}
 N -480 -200 -480 -60 {lab=clk}
 N -480 -60 -480 240 {lab=clk}
 N -480 240 -480 330 {lab=clk}
-N -480 330 480 330 {lab=clk}
+N -480 330 80 330 {lab=clk}
+N 80 330 480 330 {lab=clk}
+N 80 240 80 330 {lab=clk}
 N 480 -200 480 -60 {lab=clk}
 N 480 -60 480 330 {lab=clk}
 N 300 -200 480 -200 {lab=clk}
@@ -85,7 +107,6 @@ N 420 -60 480 -60 {lab=clk}
 N -480 240 -40 240 {lab=clk}
 N -640 330 -560 330 {lab=clk}
 N -560 330 -480 330 {lab=clk}
-N -560 390 -560 400 {lab=vss}
 N 60 -60 60 20 {lab=outa}
 N 60 20 580 20 {lab=outa}
 N 580 20 620 20 {lab=outa}
@@ -97,10 +118,6 @@ N 540 -170 540 -40 {lab=outb}
 N 540 -40 540 200 {lab=outb}
 N 540 200 620 200 {lab=outb}
 N 620 200 740 200 {lab=outb}
-N 580 20 580 50 {lab=outa}
-N 580 110 580 400 {lab=vss}
-N 620 200 620 230 {lab=outb}
-N 620 290 620 400 {lab=vss}
 N -640 -300 -380 -300 {lab=vdd}
 N -380 -300 -260 -300 {lab=vdd}
 N -260 -300 -100 -300 {lab=vdd}
@@ -119,7 +136,6 @@ N 580 400 620 400 {lab=vss}
 N 620 400 780 400 {lab=vss}
 N 780 400 930 400 {lab=vss}
 N 930 400 1230 400 {lab=vss}
-N 1230 400 1600 400 {lab=vss}
 N 720 0 780 0 {lab=vss}
 N 780 0 930 0 {lab=vss}
 N 930 0 1230 0 {lab=vss}
@@ -240,23 +256,33 @@ N 1460 -280 1460 80 {lab=qb}
 N 1460 80 1460 140 {lab=qb}
 N 1190 -280 1460 -280 {lab=qb}
 N 1190 -280 1190 -240 {lab=qb}
-N 1600 -210 1600 -150 {lab=q}
-N 1600 -90 1600 400 {lab=vss}
 C {iopin.sym} -640 -300 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -640 400 0 1 {name=p2 lab=vss}
 C {ipin.sym} -640 80 0 0 {name=p3 lab=inp}
 C {ipin.sym} -640 170 0 0 {name=p4 lab=inn}
 C {ipin.sym} -640 330 0 0 {name=p5 lab=clk}
 C {opin.sym} 1660 -210 0 0 {name=p6 lab=q}
-C {sky130_fd_pr/nfet_01v8.sym} -120 80 0 0 {name=M1 L=2 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -120 80 0 0 {name=M1A L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8.sym} 120 80 0 1 {name=M2 L=2 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -280 80 0 0 {name=M1B L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8.sym} -20 240 0 0 {name=MT L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 120 80 0 1 {name=M2A L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 280 80 0 1 {name=M2B L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} -20 240 0 0 {name=MTA L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 60 240 0 1 {name=MTB L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -356,10 +382,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 1210 330 0 0 {name=MB4 L=0.35 W=0.84 nf=1 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {capa.sym} 580 80 0 0 {name=Cwouta m=1 value=5f}
-C {capa.sym} 620 260 0 0 {name=Cwoutb m=1 value=5f}
-C {capa.sym} -560 360 0 0 {name=Cwclk m=1 value=10f}
-C {capa.sym} 1600 -120 0 0 {name=Cwq m=1 value=10f}
 C {lab_pin.sym} -80 130 0 1 {name=l1 lab=vss}
 C {lab_pin.sym} 80 130 0 0 {name=l2 lab=vss}
 C {lab_pin.sym} -120 -10 0 0 {name=l3 lab=vss}
@@ -380,15 +402,19 @@ C {lab_wire.sym} 1040 300 0 0 {name=l17 sig_type=std_logic lab=setb}
 C {lab_wire.sym} 50 140 0 0 {name=l18 sig_type=std_logic lab=tail}
 C {lab_wire.sym} 100 0 0 0 {name=l19 sig_type=std_logic lab=xn}
 C {lab_wire.sym} -170 10 0 0 {name=l20 sig_type=std_logic lab=xp}
+C {lab_pin.sym} -240 130 0 1 {name=l21 lab=vss}
+C {lab_pin.sym} 240 130 0 0 {name=l22 lab=vss}
+C {lab_pin.sym} -160 80 0 0 {name=l23 lab=inp}
 T {StrongARM comparator} -640 -560 0 0 0.6 0.6 {}
-T {M1, M2: 8/2 (16 um2), 1.2 mV sigma of the pair} 180 60 0 0 0.2 0.2 {}
-T {with the kit 3.36 mV um, regular Vt for its lower mismatch} 180 85 0 0 0.2 0.2 {}
-T {MT: 2/0.15, fast tail switch, the pair sets the current} 40 290 0 0 0.2 0.2 {}
+T {M1A to M2B: 4/2 units, 16 um2 a side, 1.2 mV sigma of the pair} 340 60 0 0 0.2 0.2 {}
+T {with the kit 3.36 mV um, regular Vt for its lower mismatch} 340 85 0 0 0.2 0.2 {}
+T {two units a side, mirrored in the layout with dummies at the row ends} 340 110 0 0 0.2 0.2 {}
+T {MTA, MTB: 1/0.15 each, fast tail switch, the pair sets the current} 100 250 0 0 0.2 0.2 {}
+T {split in two halves that mirror about the pair's axis} 100 275 0 0 0.2 0.2 {}
 T {M3, M4: 2/0.5, cascode at first so their offset counts little} -420 30 0 0 0.2 0.2 {}
 T {M5, M6: 2/0.5, 1 um2 each to hold their offset share under 1 mV} 130 -270 0 0 0.2 0.2 {}
 T {M7 to M10: 1/0.15, reset in a few ns, xp and xn} -640 -150 0 0 0.2 0.2 {}
 T {reset too so no decision is remembered} -640 -125 0 0 0.2 0.2 {}
-T {Cw: wire load estimates, latch nodes 5 fF, clk and q 10 fF} -640 460 0 0 0.2 0.2 {}
 T {Buffers and NAND latch} 720 -400 0 0 0.3 0.3 {}
 T {MIa1 to MIb4: inverters 0.42/0.35, small equal load, L 0.35 for low leakage at ff_hot} 720 -370 0 0 0.2 0.2 {}
 T {MA1 to MB4: NAND pair, 0.84/0.35, drives one buf_2 input.} 1280 470 0 0 0.2 0.2 {}
