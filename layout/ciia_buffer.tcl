@@ -53,15 +53,7 @@ proc mos_row {row x y devices} {
         }
 
         # Join the gate contacts of every finger
-        set xs {}
-        foreach r [dict get $g gates] {
-            lassign [shift $r $ox $oy] x1 y1 x2 y2
-            lappend xs $x1 $x2
-        }
-        set xs [lsort -real $xs]
-        set gx1 [lindex $xs 0]
-        set gx2 [lindex $xs end]
-        rect metal1 [expr {$gx1 - 0.06}] [expr {$y1 - 0.03}] [expr {$gx2 + 0.06}] [expr {$y2 + 0.03}]
+        lassign [gate_bar [dict get $g gates] $ox $oy] gx1 y1 gx2 y2
         add_point $gate $row.gate [expr {($gx1 + $gx2) / 2.0}] [expr {$y2 + 0.03}] gate
     }
     return [list $y $top $x]

@@ -280,15 +280,7 @@ proc device_row {y devices ring} {
         lassign $item ox oy strips gates source gate drain
 
         # Gate line across every finger
-        set xs {}
-        foreach r $gates {
-            lassign [shift $r $ox $oy] x1 y1 x2 y2
-            lappend xs $x1 $x2
-        }
-        set xs [lsort -real $xs]
-        set gx1 [lindex $xs 0]
-        set gx2 [lindex $xs end]
-        rect metal1 [expr {$gx1 - 0.06}] [expr {$y1 - 0.03}] [expr {$gx2 + 0.06}] [expr {$y2 + 0.03}]
+        lassign [gate_bar $gates $ox $oy] gx1 y1 gx2 y2
         if {$direct} {
             lassign [shift [lindex $gates 0] $ox $oy] x1 y1 x2 y2
             set gy [expr {($y1 + $y2) / 2.0}]

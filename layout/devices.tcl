@@ -167,3 +167,17 @@ proc write_top {} {
     puts "layout: writing [file join $out $top_cell.gds]"
     gds write [file join $out $top_cell.gds]
 }
+
+# Join the gate contacts of every finger on metal1; returns x1 y1 x2 y2 of the bar
+proc gate_bar {gates ox oy} {
+    set xs {}
+    foreach r $gates {
+        lassign [shift $r $ox $oy] x1 y1 x2 y2
+        lappend xs $x1 $x2
+    }
+    set xs [lsort -real $xs]
+    set gx1 [lindex $xs 0]
+    set gx2 [lindex $xs end]
+    rect metal1 [expr {$gx1 - 0.06}] [expr {$y1 - 0.03}] [expr {$gx2 + 0.06}] [expr {$y2 + 0.03}]
+    return [list $gx1 $y1 $gx2 $y2]
+}
