@@ -12,7 +12,8 @@ range, added cases 25 to 28, of which 25 and 26 stay open after three recorded
 attempts. A fresh review of the model, the logic flow, the datasheet curves and the
 narrower sensing pair added cases 29 to 33. Runs of the signed-off design with other
 mismatch draws and at the skewed corners, and a reading of its model, make target and
-sources, added cases 34 onwards. Each row gives the failing case, its
+sources, added cases 34 to 42. A fresh review of those changes, run on the extracted
+cells, added cases 43 onwards. Each row gives the failing case, its
 severity, the fix, and the bench or run of this project that covers it. Where the
 covering part is not built yet, the row says so and the item stands in the pending
 list (``signoff/pending``).
@@ -414,3 +415,44 @@ list (``signoff/pending``).
      - The Rf fault is a patch of the TIA's layout script that draws every Rf segment
        at half length.
      - The two Rf faults of ``signoff/ciia.toml`` (transimpedance and model rows).
+   * - 43
+     - The headroom bench stops with an ngspice error, because the TIA's input pair is now a
+       bus instance (M1P[3:0]) whose units ngspice cannot name in a device probe.
+     - serious
+     - Not mended yet: the units need plain names in the TIA's sheet.
+     - ``signoff sim signoff/ciia_skew.toml headroom --schematic --corner sf_low_cold``
+       (error); listed in ``signoff/pending``.
+   * - 44
+     - With mismatch the common-gate current leaves 4 to 8 uA: 3.11 to 10.97 uA over 16
+       samples at fs_low_hot, fs_high_hot, fs_high_cold and sf_high_cold (29 of 128 runs
+       outside), and 3.67 to 9.65 uA at tt, ss_cold and ff_hot (6 of 96). On the
+       schematics at tt and ss_cold the same seeds gave 4.34 to 8.11 uA before the pair
+       went to 10/4 and 3.74 to 8.57 uA after. The ``cg_quiescent`` rows run without
+       mismatch and hide it.
+     - serious
+     - Not mended. The current follows a small Vsg difference between M1 and MR1 and the
+       Vgs of MN1 against MNR, so those pairs need more area and a common centroid,
+       rather than a re-centred MPQ.
+     - Review runs with 16 samples of the buffer bench; listed in ``signoff/pending``.
+   * - 45
+     - With mismatch the bandwidth at 10 pF falls to 1.331 MHz at fs_high_hot (2 of 64
+       runs below 1.35 MHz); 1.482 MHz without mismatch.
+     - minor
+     - Not mended; it follows the low common-gate current of case 44.
+     - Review runs of the ac bench with 16 samples; listed in ``signoff/pending``.
+   * - 46
+     - At fs, 1.62 V, 85 C the supply detector trips at 1.4475 V, where MPQ is 48 mV and
+       the buffer's tail 21 mV short of saturation, so on a slow ramp with en tied high
+       the search can run with MPQ in triode. The README said that the search never
+       runs below the tightest path.
+     - minor
+     - The README states where it holds and where it does not. The detector is to be
+       redesigned with case 36.
+     - Headroom bench at fs_low_hot (with the TIA pair probe removed); case 36.
+   * - 47
+     - ``skew_cg_quiescent`` reads met at 4.21 uA while the design's aim at fs, 1.62 V,
+       85 C is 5 uA (4.36 uA there).
+     - minor
+     - The row keeps the 4 to 8 uA of ``cg_quiescent``; the aim is stated as unmet here
+       and in the failure notes.
+     - ``skew_cg_quiescent``.

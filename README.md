@@ -65,10 +65,15 @@ zero.
 Power-good needs both the reference and the supply. The reference is good while ibias
 pulls a 1 uA copy of itself harder than a 0.5 uA copy of the same reference and a small
 leak, so power-good falls below about 0.5 to 1.6 uA of ibias and stays low without it. The
-supply detector trips between 1.43 and 1.59 V on a slow ramp. It is set above the supply
-where the tightest headroom path of the amplifier (the CMFB tail of the TIA, the buffer's
-tail and its common-gate stages) leaves saturation, so the search never runs below it.
-`benches/headroom.sp` prints the margin of each path at the trip. It reads devices by their schematic names, so run it with `signoff sim signoff/ciia.toml headroom --schematic`.
+supply detector trips between 1.43 and 1.59 V on a slow ramp at the five design corners,
+above the supply where the tightest headroom path of the amplifier (the CMFB tail of the
+TIA, the buffer's tail and its common-gate stages) leaves saturation, so the search does
+not run below it there. At the skewed corners it does not hold: at fs and 85 C it trips
+at 1.4475 V while the Iq source MPQ saturates at 1.499 V, and at fs and -20 C it trips at
+1.62 V (design review, cases 36 and 46). `benches/headroom.sp` prints the margin of each
+path at the trip. It reads devices by their schematic names, so run it with `signoff sim
+signoff/ciia.toml headroom --schematic`; it stops at present on the TIA's input pair,
+whose units are a bus instance that ngspice cannot name (pending list).
 
 ## Results
 
@@ -146,28 +151,39 @@ listed in `signoff/pending` with the best figures).
 
 ## Layout
 
-The buffer core is drawn by `layout/ciia_buffer.tcl`, a Magic script that places the
-kit's device generators and draws every wire itself. Each matched group sits in its own
-guard ring, tied to vss around NMOS and to its n-well's net around PMOS, with tap rungs
-between rows. The sinks form two rows of A B B A and B A A B (A is a unit of M3, B of M4)
-with a dummy at each end. The output and folding mirrors and their cascodes are mirrored
-about the centre of their rows, so every unit of a family shares one centroid. The pair
-M1, M2 and the replica MR1 share one n-well on K, and MN1, MNR and MN2 sit side by side
-in one orientation.
+Four leaf cells are drawn, each by its own Magic script in `layout/` that places the kit's
+device generators and draws every wire itself. The scripts share a few procedures for
+placing a generated device, reading its contacts and drawing taps, in
+`layout/devices.tcl`. Each matched group sits in its own guard ring, tied to vss around
+NMOS and to its n-well's net around PMOS. The bias cell is not drawn yet.
 
-Source and drain stubs run down on metal1 to metal2 tracks under each row, and gate
-stubs run up to tracks above it. Every net has one vertical metal3 trunk left of the
-groups, where the pins and the probed nets (K, kk, G, D, B, pd) are labelled. The
-compensation (RZ, CZ and the lag network RLAG, CLAG on kfvf) and the input capacitors sit
-left of the trunks, level with the sinks, in their own part of the script, and are wired
-on metal4.
+| Cell | Width × height (um) | Area (um²) | Matching |
+|---|---|---|---|
+| ciia_buffer | 193.1 × 142.8 | 27,570 | sinks in two rows A B B A and B A A B with end dummies; output and folding mirrors and their cascodes mirrored about the centre of their rows; pair M1, M2 and replica MR1 in one n-well on K; MN1, MNR, MN2 side by side |
+| ciia_tia | 90.1 × 155.7 | 14,025 | Rf of each side in six segments, interleaved A B B A with a dummy at each end; input pair in a common-centroid row with dummies; Miller, feedback and sense capacitors mirrored about the axis |
+| ciia_dac | 145.4 × 155.3 | 22,582 | 63 units, the half-step unit and the return reference units in one common-centroid array inside a ring of dummy units; reference units beside it |
+| ciia_comp | 31.1 × 31.1 | 968 | whole cell mirrored about one axis, input pair in two units a side with dummies, output pairs crossing the axis twice |
+
+The buffer core stands in two columns. The output and folding mirrors and the common-gate
+stages are on the left; the sinks, the level shifter beside the pair and replica, and the
+bias rows are on the right, with RLAG and RZ upright between the columns so that kk, kfvf
+and D stay short. Nets that leave a group run on short metal3 trunks over the groups,
+joined across columns on metal4, and the pins and the probed nets (K, kk, G, D, B, pd)
+are labelled on them.
 
 ![Buffer core layout](doc/ciia_buffer_layout.png)
 
-`signoff/ciia_buffer.toml` holds the drawn core to DRC, LVS and one row of its own, the
-differential current gain into a virtual ground at 100 kHz (nominal 2, because each summing
-node carries the full differential current). `signoff/ciia.toml` simulates the extracted
-core, with capacitance only, in every bench that includes the buffer.
+![TIA layout](doc/ciia_tia_layout.png) ![DAC layout](doc/ciia_dac_layout.png) ![Comparator layout](doc/ciia_comp_layout.png)
+
+Each drawn cell has a configuration of kind analog (`signoff/ciia_buffer.toml`,
+`ciia_tia.toml`, `ciia_dac.toml`, `ciia_comp.toml`) with the five corners, DRC in the
+kit's KLayout deck and in Magic, LVS against its schematic and one row on the cell alone:
+the buffer's differential current gain into a virtual ground at 100 kHz (nominal 2,
+because each summing node carries the full differential current), the TIA's
+transimpedance between current sources at its summing nodes, the DAC's span at the input
+between virtual grounds, and the comparator's input-referred offset over 16 mismatch
+samples. `signoff/ciia.toml` and `signoff/ciia_skew.toml` simulate every drawn cell's
+extracted netlist, with capacitance only, in every bench.
 
 ## Logic flow
 
@@ -250,18 +266,19 @@ SIGNOFF OPEN means that everything that failed is on the pending list
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the leaf cells, compiles the logic, draws the buffer core and runs the whole-circuit bench at tt without mismatch, then prints its rows as a short table |
-| `make test` | what CI runs: builds everything, runs the unit tests, runs `signoff run` whole on `signoff/ciia.toml` and `signoff/ciia_buffer.toml`, prints `signoff/pending`, and ends with the verdict line of each configuration |
-| `make layout` | draws the buffer core into `build/layout/ciia_buffer.gds` |
+| `make` | netlists the leaf cells, compiles the logic, draws the drawn cells and runs the whole-circuit bench once at tt, 27 C and 2 pF without mismatch (about a minute), then prints its rows by name |
+| `make test` | what CI runs: builds everything, runs the unit tests, runs `signoff run` whole on every configuration in `signoff/`, prints `signoff/pending`, and ends with the verdict line of each configuration |
+| `make layout` | draws every cell that has a script in `layout/` into `build/layout/CELL.gds` |
 | `make model` | compiles the Verilog-A model into `build/model/ciia_amp.osdi` |
 | `make flow` | takes the calibration logic through the OpenROAD flow into `build/flow` and prints violations and slack |
 | `make records` | the model's long records at the five corners (`CORNER=tt` for one), outside CI, written to `doc/records/` |
 | `make datasheet` | the curve benches at the five corners, outside CI, and the datasheet's plots in `doc/` |
-| `python3 doc/characteristics.py build/signoff "RUN"` | writes the datasheet's table of characteristics from a `signoff run` of both configurations |
-| `make layout-png` | renders `doc/ciia_buffer_layout.png` from that GDS |
+| `python3 doc/characteristics.py build/signoff "RUN"` | writes the datasheet's table of characteristics from a `signoff run` of every configuration |
+| `make layout-png` | renders `doc/CELL_layout.png` for every drawn cell |
 | `make ramp-slow CORNER=ss_cold SAMPLES=0` | a 1 ms supply ramp with en high on the whole circuit, outside CI (record in `doc/failures.rst`) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI, recorded in `doc/crossings.md` |
-| `signoff sim signoff/ciia.toml BENCH --corner tt` | one bench at one corner, while designing |
+| `signoff sim signoff/ciia.toml BENCH --corner tt` | one bench at one corner, while designing; the datasheet's benches `psrr`, `swing`, `en_pulse` and `clock_gap` run this way |
+| `signoff sim signoff/ciia_skew.toml BENCH --corner fs_low_hot` | one bench at a skewed process corner |
 
 ## Documents
 

@@ -140,6 +140,35 @@ You can tie en to vdd. Calibration then starts once the supply detector trips, b
 1.43 and 1.59 V on a slow ramp, and done rises 12.25 to 13.25 us after the end of a 5 us
 ramp.
 
+## Supply rejection, output swing and enable timing
+
+These figures come from the benches `psrr`, `swing`, `en_pulse` and `clock_gap`, run with
+`signoff sim signoff/ciia.toml BENCH --corner C --samples 0` at tt, ss_cold and ff_hot on the
+design of commit 6fc4312, with the comparator from its schematic and without mismatch. The
+supply rejection therefore shows the circuit's symmetry alone, and mismatch will raise it.
+
+| Parameter | Conditions | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|---|
+| Input-referred supply current, DC | ±10 mV on vdd, code held | 2.07 | 2.40 | 1.82 | nA/V |
+| Input-referred supply current, 100 kHz | AC on vdd | 6.15 | 4.22 | 6.26 | nA/V |
+| Output common mode against vdd, DC | | 0.499 | 0.491 | 0.499 | V/V |
+| Output high level, each output | input driven to about ±12 uA | 1.779 | 1.595 | 1.955 | V |
+| Output low level, each output | input driven to about ±12 uA | 0.032 | 0.024 | 0.043 | V |
+| Input range within 1 % of the small-signal slope | the smaller end | 7.88 | 6.39 | 9.63 | uA |
+| Vod at that end | | 1.56 | 1.39 | 1.73 | V |
+| Least en low time that restarts calibration | pulse on en, after done | 0.1 | 0.2 | 0.1 | ns |
+| Delay of done by a 3-cycle clock gap during the search | | 3 | 3 | 3 | cycles |
+
+The linear range reaches well beyond ±4 uA, and the outputs clip within about 40 mV of
+each rail. en has no glitch filter: any low pulse that reaches the logic, down to a few
+hundred picoseconds, resets it and starts a new search, which stores whatever bridge
+imbalance flows at that moment. Keep en free of glitches, and keep the bridge balanced
+after any pulse as after power-on. A restart after a short pulse finishes 13.25 us after
+en rises, a cycle sooner than the 14.25 us from power-on. Why has not been traced, and the
+restart time after longer pulses was not measured. A clock
+that stops during the search delays done by the cycles it misses and leaves the result
+alone (code 31 with and without the gap at all three corners).
+
 ## Power-down
 
 With en low, the bias mirrors are switched off, the logic is reset and done is low. The
@@ -211,24 +240,33 @@ points alike.
 
 ## Layout
 
-The buffer core (separation loop, sinks, common-gate stages and mirrors) is drawn by
-`layout/ciia_buffer.tcl` in Magic from the kit's device generators. The sinks and both mirror
-families sit in common-centroid arrays with dummies, each matched group in its own guard
-ring. It is clean in the kit's KLayout DRC deck and matches its schematic in LVS in the
-clean-clone CI run of commit fbf0177. The other blocks are not drawn yet.
+The buffer core, the TIA, the DAC and the comparator are drawn in Magic from the kit's device
+generators, each with the matching that it needs (common-centroid sinks, mirrors, input
+pairs and DAC units, interleaved feedback resistors, mirrored capacitors and a comparator
+mirrored about one axis). Each is clean in the kit's KLayout DRC deck and in Magic, and
+matches its schematic in LVS. The bias cell is not drawn yet.
+
+| Cell | Width × height (um) | Area (um²) |
+|---|---|---|
+| ciia_buffer | 193.1 × 142.8 | 27,570 |
+| ciia_tia | 90.1 × 155.7 | 14,025 |
+| ciia_dac | 145.4 × 155.3 | 22,582 |
+| ciia_comp | 31.1 × 31.1 | 968 |
 
 ![Buffer core layout](ciia_buffer_layout.png)
 
 ## Known limitations
 
-- The block is specified at the five design corners. At the skewed process corner fs and
-  1.62 V it is out of its specification: at 85 C and 30 uA of common-mode current the
-  common-gate stages carry 3.37 uA and the bandwidth with 10 pF of wiring is 1.21 MHz, and
-  at -20 C the supply detector trips near 1.63 V on a slow ramp, above the lowest supply, so
-  calibration may never start. A fix needs a supply detector with a reference of lower
-  process and temperature spread (a bandgap).
-- Only the buffer core is drawn. The bias cell, TIA, DAC and comparator are simulated from
-  their schematics with estimated wire loads.
+- The block is specified at the five design corners. At the skewed process corner fs,
+  1.62 V and -20 C the supply detector trips at 1.62 V on a slow ramp, so calibration may
+  never start: 3 of 16 mismatch samples do not calibrate there. The common-gate current,
+  the bandwidth at 10 pF and the four loop margins meet their rows at every skewed corner.
+  A fix needs a supply detector that follows the amplifier's headroom over temperature,
+  or a reference of lower spread (a bandgap).
+- With mismatch, the transimpedance can fall a few percent below 160 kOhm at ss, 1.62 V,
+  -20 C with the resistors low (157.6 kOhm in the worst of 16 samples), because the PMOS
+  output mirrors match to about 1 % (sigma).
+- The bias cell is simulated from its schematic.
 - The noise figures are `.noise` estimates of the calibrated amplifier. Clocked noise of the
   comparator and the logic is not included.
 - The flow times the calibration logic with the kit's libraries at 1.60 V and 100 C (slow)
