@@ -47,7 +47,6 @@ ROWS = [
     ("ciia_skew", "skew_bandwidth", "-3 dB bandwidth, skewed corners", "10 pF wiring"),
     ("ciia_skew", "skew_pm_cmfb", "Phase margin, CMFB loop, skewed corners", "icm at the corner"),
     ("ciia_skew", "skew_pm_separation", "Phase margin, separation loop, skewed corners", "0 and 10 pF wiring"),
-    ("ciia_skew", "skew_calibration", "Enable to done, skewed corners", "fs, 1.62 V, 16 mismatch samples"),
 ]
 
 # Benches that hold no drawn block, and those that are not transistor runs

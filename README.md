@@ -77,77 +77,84 @@ whose units are a bus instance that ngspice cannot name (pending list).
 
 ## Results
 
-The buffer core is drawn, and every bench that holds it simulates its extracted netlist
-(capacitance only). The bias cell, TIA, DAC and comparator are still simulated from
-their schematics, with junction areas and estimated wire loads. Every figure below comes
-from the `signoff run` that `make test` made in the clean-clone CI run of commit fbf0177
+The buffer core, the TIA, the DAC and the comparator are drawn, and every bench that
+holds them simulates their extracted netlists (capacitance only). The bias cell is still
+simulated from its schematic, with junction areas. Every figure below comes from the
+`signoff run` that `make test` made in the clean-clone CI run of commit 78268ad
 (2026-12-23), at the five corners tt, ss_cold, ff_hot, ff_hot_res_high and
 ss_cold_res_low and, where a row is set so, at icm of 10 and 30 uA, at 0 and 10 pF of
 sensor wiring and at -20, 27 and 85 C. CMRR and offset are the worst of 16 fixed-seed
 mismatch samples at 1.62 V, at tt in the locked rows and at the other four corners in
 the project's rows. The sensor model puts 2 pF of wiring on each input unless a row sets
-it. The source column says whether a figure comes from transistors with the extracted
-core, from schematics alone (rows whose bench holds no drawn block), from the Verilog-A
-model or from the logic. signoff itself prints every row of this configuration as "on the
-schematic" (pending row ``netlist_label``). The run writes its own table to
+it. The source column says whether a figure comes from transistors with the drawn cells
+extracted, from the bias cell's schematic alone, from the Verilog-A model or from the
+logic. signoff itself prints every row of this configuration as "on the schematic"
+(pending row ``netlist_label``). The run writes its own table to
 `build/signoff/ciia/spec/table.md`.
 
 | Row | Limit | Worst | Where | Bench | Source |
 |---|---|---|---|---|---|
-| transimpedance (kOhm) | 160 to 240 | 161.85 to 236.75 (197.7 at tt) | ss_cold_res_low and ff_hot_res_high | rt | extracted core |
-| bandwidth (MHz) | ≥ 1 | 2.36 | ff_hot_res_high, icm 30 uA | ac | extracted core |
-| phase margin, differential (deg) | ≥ 55 | 68.4 | ff_hot | loop_dm | extracted core |
-| phase margin, CMFB (deg) | ≥ 55 | 60.7 | ff_hot | loop_cmfb | extracted core |
-| phase margin, separation (deg) | ≥ 55 | 85.9 | ff_hot, icm 10 uA | loop_sep | extracted core |
-| start-up (us) | ≤ 6 | 3.23 | ss_cold | startup | extracted core |
-| CMRR at 100 kHz, tt (dB) | ≥ 40 | 44.1 | icm 10 uA, sample 16 | cmrr | extracted core |
-| offset after calibration, tt (nA) | ≤ 200 | 33.0 | sample 10 | whole | extracted core |
-| calibration time (us) | ≤ 20 | 14.25 | every corner | whole | extracted core |
-| power at tt, 1.8 V (uW) | ≤ 500 | 380 | tt | whole | extracted core |
-| transimpedance, whole circuit (kOhm) | 160 to 240 | 161.85 to 236.76 (197.66 at tt) | ss_cold_res_low and ff_hot_res_high | whole | extracted core |
-| input noise at 100 kHz (pA/√Hz), stretch | ≤ 5 | 4.96 | ss_cold_res_low | noise | extracted core |
+| transimpedance (kOhm) | 160 to 240 | 161.9 to 236.4 (197.0 and 198.0 at tt) | ss_cold_res_low and ff_hot_res_high | rt | extracted |
+| bandwidth (MHz) | ≥ 1 | 2.33 | ff_hot_res_high, icm 30 uA | ac | extracted |
+| phase margin, differential (deg) | ≥ 55 | 64.7 | ff_hot, icm 30 uA | loop_dm | extracted |
+| phase margin, CMFB (deg) | ≥ 55 | 60.2 | ff_hot | loop_cmfb | extracted |
+| phase margin, separation (deg) | ≥ 55 | 80.6 | ss_cold_res_low, icm 10 uA | loop_sep | extracted |
+| start-up (us) | ≤ 6 | 3.76 | ss_cold | startup | extracted |
+| CMRR at 100 kHz, tt (dB) | ≥ 40 | 51.9 | icm 10 uA, sample 4 | cmrr | extracted |
+| offset after calibration, tt (nA) | ≤ 200 | 34.9 | sample 5 | whole | extracted |
+| calibration time (us) | ≤ 20 | 14.25 | every corner | whole | extracted |
+| power at tt, 1.8 V (uW) | ≤ 500 | 376.8 | tt | whole | extracted |
+| transimpedance, whole circuit (kOhm) | 160 to 240 | 161.9 to 236.4 (197.4 at tt) | ss_cold_res_low and ff_hot_res_high | whole | extracted |
+| input noise at 100 kHz (pA/√Hz), stretch | ≤ 5 | 4.95 | ss_cold_res_low | noise | extracted |
 | logic bench failures, unknown outputs | 0, 0 | 0, 0 |  | logic | RTL in Icarus |
-| model against transistors (%) | ≤ 3 | 0.028 (model 177.19, transistors 177.24 kOhm) | ff_hot | model | model against extracted core |
+| model against transistors (%) | ≤ 3 | 0.028 | ff_hot | model | model against extracted cells |
 | route violations, setup and hold slack (ns) | 0, ≥ 0, ≥ 0 | 0, 449.09, 0.109 | setup at slow, hold at fast | flow | routed logic |
 
 The project adds rows of its own that cover findings of the design review.
 
 | Row | Limit | Worst | Where | Bench | Source |
 |---|---|---|---|---|---|
-| CMRR at 100 kHz, other corners (dB) | ≥ 40 | 43.0 | ss_cold, icm 10 uA, sample 16 | cmrr | extracted core |
-| offset after calibration, other corners (nA) | ≤ 200 | 49.9 | ss_cold, sample 8 | whole | extracted core |
-| separation phase margin, 0 and 10 pF (deg) | ≥ 55 | 70.9 | ss_cold_res_low, 10 pF, icm 10 uA | loop_sep | extracted core |
-| level shifter phase margin (deg) | ≥ 55 | 85.1 | ss_cold, icm 30 uA | loop_fvf | extracted core |
-| level shifter phase margin, 0 and 10 pF (deg) | ≥ 55 | 64.0 | ss_cold, 0 pF, icm 30 uA | loop_fvf | extracted core |
-| bandwidth, 0 and 10 pF (MHz) | ≥ 1.35 | 1.49 | ff_hot_res_high, 10 pF, icm 10 uA | ac | extracted core |
-| offset after calibration, 0 and 10 pF (nA) | ≤ 200 | 33.1 | ff_hot_res_high, 0 pF | whole | extracted core |
-| calibration time, 0 and 10 pF (us) | ≤ 20 | 14.25 | every corner | whole | extracted core |
-| calibration time, -20 to 85 C (us) | ≤ 20 | 14.25 | every corner | whole | extracted core |
-| calibration after a supply ramp with en high (us) | ≤ 20 | 13.25 | ss_cold | startup | extracted core |
-| trim span at the input (uA) | ≥ 3.6 | 3.937 | ss_cold | dac | schematic |
-| trim step at the input (nA) | 56.25 to 68.75 | 62.49 to 62.56 | every corner | dac | schematic |
-| common-gate quiescent current (uA) | 4 to 8 | 5.07 to 6.52 | every corner | buffer | extracted core |
+| CMRR at 100 kHz, other corners (dB) | ≥ 40 | 50.8 | ss_cold, icm 10 uA, sample 4 | cmrr | extracted |
+| CMRR aim, tt (dB), stretch | ≥ 46 | 51.9 | icm 10 uA, sample 4 | cmrr | extracted |
+| offset after calibration, other corners (nA) | ≤ 200 | 40.4 | ff_hot_res_high, sample 10 | whole | extracted |
+| transimpedance over 16 samples at the resistor corners (kOhm) | 160 to 240 | 156.1 to 239.8, 8 of 64 runs outside (open) | ss_cold_res_low, sample 10 | rt | extracted |
+| separation phase margin, 0 and 10 pF (deg) | ≥ 55 | 63.9 | ss_cold_res_low, 10 pF, icm 10 uA | loop_sep | extracted |
+| level shifter phase margin (deg) | ≥ 55 | 93.8 | ss_cold, icm 30 uA | loop_fvf | extracted |
+| level shifter phase margin, 0 and 10 pF (deg) | ≥ 55 | 78.8 | ss_cold, 0 pF, icm 30 uA | loop_fvf | extracted |
+| bandwidth, 0 and 10 pF (MHz) | ≥ 1.35 | 1.44 | ff_hot_res_high, 10 pF, icm 30 uA | ac | extracted |
+| offset after calibration, 0 and 10 pF (nA) | ≤ 200 | 33.2 | ff_hot_res_high, 10 pF | whole | extracted |
+| calibration time, 0 and 10 pF and -20 to 85 C (us) | ≤ 20 | 14.25 | every corner | whole | extracted |
+| calibration after a supply ramp with en high (us) | ≤ 20 | 13.25 | ss_cold_res_low | startup | extracted |
+| trim span at the input (uA) | ≥ 3.6 | 3.937 | ss_cold | dac | extracted |
+| trim step at the input (nA) | 56.25 to 68.75 | 62.49 to 62.56 | every corner | dac | extracted |
+| common-gate quiescent current (uA) | 4 to 8 | 4.77 to 6.70 | every corner | buffer | extracted |
 | power-good supply level on a slow ramp (V) | 1.4 to 1.6 | 1.426 to 1.591 | every corner | bias_ramp | schematic |
 | ibias at which power-good falls, -20 to 85 C (uA) | 0.25 to 3.5 | 0.55 to 1.63 | every corner | bias_ramp | schematic |
-| model transimpedance (kOhm) | 160 to 240 | 161.82 to 236.69 | ss_cold_res_low and ff_hot_res_high | model | model |
-| buffer core current gain at 100 kHz (A/A) | 1.8 to 2.2 | 1.980 to 1.988 | every corner | buffer_gain (`signoff/ciia_buffer.toml`) | extracted core |
+| model transimpedance (kOhm) | 160 to 240 | 161.8 to 236.3 | ss_cold_res_low and ff_hot_res_high | model | model |
+| model bandwidth against transistors (%) | ≤ 5 | 3.63 | ff_hot | model | model against extracted cells |
 
-The drawn core passes DRC in the kit's KLayout deck and LVS matches its schematic. Both
-configurations ran on a clean clone with an empty HOME through `.ci/run` (17 minutes on
-8 cores): `signoff/ciia.toml` ended SIGNOFF PASS with 34 of 34 rows met and its four
+Every drawn cell passes DRC in the kit's KLayout deck and in Magic, and LVS matches its
+schematic. All six configurations ran on a clean clone with an empty HOME through
+`.ci/run` (69 minutes on 8 cores, over the 30 minutes aimed at; pending row `ci_time`).
+`signoff/ciia.toml` ended SIGNOFF OPEN: 35 of 36 rows met, the one open row being the
+transimpedance over mismatch at the resistor corners (above, pending), and its four
 planted faults caught (inverted comparator decision in the logic, common-gate gates on a
-fixed bias in the drawn core, and Rf at half length twice, caught by the transimpedance
-row and by the model's transimpedance row), and `signoff/ciia_buffer.toml` ended SIGNOFF
-PASS with its two planted faults caught by LVS (common-gate gates on a fixed bias in the
-schematic alone, and a swapped centroid unit in the layout).
+fixed bias in the drawn core, and Rf at half length in the drawn TIA twice, caught by the
+transimpedance row and by the model's transimpedance row). `signoff/ciia_skew.toml` ended
+SIGNOFF OPEN: the common-gate current (4.21 to 7.64 uA), the bandwidth at 10 pF (at least
+1.48 MHz) and the four loop margins (at least 64.2 degrees) met their rows at every
+skewed corner, while at fs, 1.62 V, -20 C 3 of 16 samples never finish calibration,
+because the supply detector trips at 1.62 V (pending, out of reach with this detector).
+`signoff/ciia_buffer.toml`, `ciia_tia.toml`, `ciia_dac.toml` and `ciia_comp.toml` ended
+SIGNOFF PASS, the buffer's with its two planted faults caught by LVS.
 
 The noise row is a `.noise` estimate of the calibrated amplifier, because ngspice has no
-periodic noise analysis. The aim of 46 dB of CMRR in every sample is not reached (worst
-43.0 dB at ss_cold). Figures at crossings beyond the locked corners are in
-`doc/crossings.md` (`make crossings`, run on 2026-12-23 on commit 52c509e), where every
-row that the benches print is met. The skewed process corner fs at 1.62 V
-still fails, out of reach after three recorded attempts (design review cases 25 and 26,
-listed in `signoff/pending` with the best figures).
+periodic noise analysis. The CMRR aim of 46 dB is met in that run (worst 50.8 dB over 16
+samples at every corner). The review runs on the schematics with other seeds, the
+skewed corners and the common-gate current over mismatch are in `doc/design_review.rst`
+(cases 34 to 47) and `doc/failures.rst`. Figures at crossings beyond the locked corners
+are in `doc/crossings.md` (`make crossings`, run on 2026-12-23 on commit 52c509e, before
+the changes above).
 
 ## Layout
 
@@ -206,7 +213,7 @@ minimum RC.
 | slow | ss_100C_1v60 | 449.09 | 0.582 |
 | fast | ff_n40C_1v95 | 449.64 | 0.109 |
 
-These figures come from the flow bench in the clean-clone CI run of commit fbf0177,
+These figures come from the flow bench in the clean-clone CI runs of commits fbf0177 and 78268ad (the worst slacks agree),
 which also found no detailed-route violations. Setup slack is set by the comparator decision, which
 `flow/constraint.sdc` launches 50 ns after the falling clock edge that strobes the
 comparator. en and pg only reset the logic, and the release is synchronised by two
@@ -227,27 +234,30 @@ comparator's offset. Power-good follows en and the current in ibias, and the sup
 current is the sum of the blocks' own.
 
 The command bench `model` (`benches/model.py`) fits every parameter at the run's corner
-from block runs on transistors (`benches/model/`, with the extracted buffer core), which
-`model/fit.py` reads. It then measures the whole transistor circuit as the rt bench does,
-and runs the rt bench again with the fitted model in place of the core. The model's
-transimpedance therefore comes from the blocks alone (buffer gain times TIA
-transimpedance, less what the pins and the bow take), and the chain run serves only as
-the comparison.
+from block runs on transistors (`benches/model/`, with the drawn cells extracted), which
+`model/fit.py` reads. The two poles come from AC runs: the buffer's current gain into held
+summing nodes, and the TIA's transimpedance with the buffer and the DAC on its summing
+nodes, each by a least-squares one-pole fit up to its -3 dB point. The bench then measures
+the whole transistor circuit as the rt and ac benches do, and runs those benches again
+with the fitted model in place of the core. The model's figures therefore come from the
+blocks alone, and the chain runs serve only as the comparison. The rt run with curves=1
+also writes the 17-point transfer that the linearity record reads.
 
-| Corner | Model (kOhm) | Transistors (kOhm) | Error (%) |
-|---|---|---|---|
-| tt | 197.61 | 197.66 | 0.023 |
-| ss_cold | 216.16 | 216.20 | 0.019 |
-| ff_hot | 177.19 | 177.24 | 0.028 |
-| ff_hot_res_high | 236.69 | 236.76 | 0.026 |
-| ss_cold_res_low | 161.82 | 161.85 | 0.019 |
+| Corner | Rt model (kOhm) | Rt transistors (kOhm) | Error (%) | Bandwidth model (MHz) | Bandwidth transistors (MHz) | Error (%) |
+|---|---|---|---|---|---|---|
+| tt | 197.40 | 197.45 | 0.024 | 3.245 | 3.145 | 3.18 |
+| ss_cold | 216.02 | 216.06 | 0.020 | 2.714 | 2.661 | 1.99 |
+| ff_hot | 177.06 | 177.11 | 0.028 | 3.820 | 3.686 | 3.63 |
+| ff_hot_res_high | 236.34 | 236.40 | 0.027 | 2.425 | 2.363 | 2.62 |
+| ss_cold_res_low | 161.85 | 161.88 | 0.020 | 4.464 | 4.319 | 3.34 |
 
-These figures come from the model bench in the clean-clone CI run of commit fbf0177
-(extracted core, other blocks from their schematics). The project row `model_rt` holds
-the model's own transimpedance between 160 and 240 kOhm. The model's supply current is
-the sum of the blocks' own at the corner (198.9 uA at tt, which with the 5 uA of ibias
-gives 367 uW against the 380 uW of the whole bench). That 3 % gap has not been traced to
-a block.
+These figures come from the model bench in the clean-clone CI run of commit 78268ad
+(buffer, TIA, DAC and comparator extracted, bias cell from its schematic). The project
+rows `model_rt` and `model_bandwidth` hold the model's own transimpedance between 160 and
+240 kOhm and its bandwidth within 5 % of the transistors'. The model has no common-mode
+path at 100 kHz (its common-mode gain is fitted from a DC step), no input capacitance and
+no noise. Its supply current is the sum of the blocks' own, about 3 % below the whole
+bench's, a gap that has not been traced to a block.
 
 The long records run on the model with the logic in Icarus, outside CI, through
 `make records` (all five corners, or one with `CORNER=tt`). They cover calibration over
