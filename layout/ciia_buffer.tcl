@@ -105,16 +105,7 @@ proc group {name well ring domain x0 y0 rows} {
         set width [expr {max($width, $right)}]
 
         # Assign tracks, gate nets above the row and sources and drains below
-        set k 0
-        foreach net [lsort $gate_nets] {
-            lappend channels [list $net $row.gate [expr {$top + $channel_offset + $k * $track_pitch}]]
-            incr k
-        }
-        set k 0
-        foreach net [lsort $sd_nets] {
-            lappend channels [list $net $row.sd [expr {$bottom - $channel_offset - $k * $track_pitch}]]
-            incr k
-        }
+        lappend channels {*}[row_tracks $row $top $bottom $gate_nets $sd_nets]
         set y [expr {$bottom - $sd_height - 0.6}]
         lappend rungs [expr {$y - 0.6}]
         set y [expr {$y - 1.2 - $margin}]

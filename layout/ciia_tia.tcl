@@ -179,16 +179,7 @@ proc group {name well ring rows} {
         set half [expr {max($half, $row_half)}]
 
         # Assign tracks, from the row outwards
-        set k 0
-        foreach net [lsort $above_nets] {
-            lappend channels [list $net $row.gate [expr {$top + $channel_offset + $k * $track_pitch}]]
-            incr k
-        }
-        set k 0
-        foreach net [lsort $below_nets] {
-            lappend channels [list $net $row.sd [expr {$bottom - $channel_offset - $k * $track_pitch}]]
-            incr k
-        }
+        lappend channels {*}[row_tracks $row $top $bottom $above_nets $below_nets]
         set y [expr {$bottom - $below_height - 0.6}]
         lappend rungs [expr {$y - 0.6}]
         set y [expr {$y - 1.2 - $margin}]

@@ -181,3 +181,21 @@ proc gate_bar {gates ox oy} {
     rect metal1 [expr {$gx1 - 0.06}] [expr {$y1 - 0.03}] [expr {$gx2 + 0.06}] [expr {$y2 + 0.03}]
     return [list $gx1 $y1 $gx2 $y2]
 }
+
+# Tracks of one row: gate nets above it from top, source and drain nets below it from
+# bottom, one track pitch apart; returns them as net channel y
+proc row_tracks {row top bottom above below} {
+    global channel_offset track_pitch
+    set tracks {}
+    set k 0
+    foreach net [lsort $above] {
+        lappend tracks [list $net $row.gate [expr {$top + $channel_offset + $k * $track_pitch}]]
+        incr k
+    }
+    set k 0
+    foreach net [lsort $below] {
+        lappend tracks [list $net $row.sd [expr {$bottom - $channel_offset - $k * $track_pitch}]]
+        incr k
+    }
+    return $tracks
+}
