@@ -364,6 +364,19 @@ mismatch (about 10 mV) on each side, the window at the cold corners is 1.575 to
 amplifier's own temperature slope, or a bandgap reference, is needed. The rows
 ``skew_calibration`` and ``skew_offset`` stand in the pending list until then.
 
+CMFB margin lost to the drawn TIA
+---------------------------------
+
+Once the TIA was drawn and its extracted netlist simulated, the CMFB loop's phase margin
+fell from 60.7 to 52.9 degrees at ff_hot and ss_cold_res_low, where the capacitors are
+low (loop_cmfb, icm 10 uA). The sense node picks up wiring to ground and about 10 fF of
+coupling to each output, which moves the pole of the sense network towards the lead
+zero that CSP and CSN give. The sense capacitors went from 5 to 7 um (57.1 degrees) and
+then to 9.5 um, about 180 fF, which holds 60.2 and 60.5 degrees there and 73.9 degrees at
+ss_cold (``signoff sim`` of loop_cmfb on the extracted TIA). Widening the CMFB pair ME1,
+ME2 from 4 to 12 um, tried for the supply detector's headroom, took 6.6 degrees off again
+on the schematics and was not kept.
+
 CMRR in other mismatch draws
 ----------------------------
 
