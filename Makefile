@@ -14,15 +14,20 @@ CONFIGS := signoff/ciia.toml signoff/ciia_skew.toml signoff/ciia_buffer.toml sig
 
 # Build, then run the whole-circuit bench once at tt without mismatch
 all: netlists rtl layout
-	@echo "whole: one calibrated run at tt, 27 C, 2 pF of wiring (about a minute on one core)"
-	signoff sim signoff/ciia.toml whole --corner tt --samples 0 --at temp=27 --at cwire=2e-12
-	@echo "whole: rows by name"
-	@awk -F, '{printf "%-26s %-34s %12s %s\n", $$1, $$2, $$3, $$4}' build/signoff/ciia.sim.whole/spec/values.csv
+	@echo "make: whole circuit at tt, 27 C, 2 pF of wiring, no mismatch (about a minute on one core)"
+	@signoff sim signoff/ciia.toml whole --corner tt --samples 0 --at temp=27 --at cwire=2e-12 > build/whole_tt.log 2>&1 \
+	  || { tail -5 build/whole_tt.log; exit 1; }
+	@echo "make: rows of the whole bench, each at that one condition (log in build/whole_tt.log)"
+	@paste -d '|' <(tail -n +2 build/signoff/ciia.sim.whole/spec/values.csv) \
+	    <(tail -n +3 build/signoff/ciia.sim.whole/spec/table.md) \
+	  | awk -F'|' '{ split($$1, value, ","); \
+	      printf "  %-24s %9s %-4s %-26s %s\n", value[1], value[3], value[4], $$4, $$3 }'
 
 # Netlist each leaf as a subcircuit
 netlists: $(NETLISTS)
 
 build/xschem/%.spice: xschem/%.sch
+	@echo "make: netlisting $*"
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
@@ -31,6 +36,7 @@ build/xschem/%.spice: xschem/%.sch
 rtl: build/rtl/ciia_cal.vvp
 
 build/rtl/ciia_cal.vvp: rtl/ciia_cal.sv
+	@echo "make: compiling the calibration logic"
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
 
@@ -48,6 +54,7 @@ DRAWN := $(patsubst layout/%.tcl,%,$(filter-out layout/devices.tcl,$(wildcard la
 layout: $(patsubst %,build/layout/%.gds,$(DRAWN))
 
 build/layout/%.gds: layout/%.tcl layout/devices.tcl
+	@echo "make: drawing $* in Magic"
 	@mkdir -p build/layout
 	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
@@ -66,13 +73,24 @@ unit:
 flow:
 	python3 flow/run.py
 
-# Sign off every configuration, keeping each log for the verdicts
+# Sign off every configuration, all six side by side so that the short ones fill
+# the cores while the amplifier's runs, then print each log once its run has ended
+SIGNOFF_JOBS ?= 8
 signoff: netlists rtl model layout
 	@mkdir -p build
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  rm -f build/$$name.signoff.status; \
+	  echo "signoff run $$config started, log in build/$$name.signoff.log"; \
+	  ( signoff run $$config -j $(SIGNOFF_JOBS) > build/$$name.signoff.log 2>&1; \
+	    echo $$? > build/$$name.signoff.status; \
+	    echo "signoff run $$config ended after $$SECONDS s: $$(tail -n 1 build/$$name.signoff.log)" ) & \
+	done; wait
 	@status=0; for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; \
-	  signoff run $$config 2>&1 | tee build/$$(basename $$config .toml).signoff.log; \
-	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	  name=$$(basename $$config .toml); \
+	  echo "=== signoff run $$config"; \
+	  cat build/$$name.signoff.log; \
+	  [ "$$(cat build/$$name.signoff.status 2>/dev/null)" = 0 ] || status=1; \
 	done; exit $$status
 
 test: netlists rtl model unit signoff

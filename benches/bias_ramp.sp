@@ -24,7 +24,8 @@ vbuf_dc ib_buf_dc vdd_dc -0.6
 xbias_dc vdd_dc 0 ibias_dc en_dc pg_dc vcm_dc itia_dc idac_dc ib_buf_dc ciia_bias
 
 .control
-tran 10n 65u
+* Cap the step at 10 ns, half a millivolt of the ramp at the trip
+tran 10n 65u 0 10n
 
 * find the supply at the last rise of pg on the way up
 let pg_mid = v(pg) - 0.5 * v(vdd)

@@ -37,7 +37,8 @@ xload q 0 0 logic logic qbuf sky130_fd_sc_hd__buf_2
 
 .control
 save v(acc) v(clk) v(q) v(vdd)
-tran 1n 10.8u
+* Cap the step at 1 ns: at 5 ns the last step of one sample in twelve goes the other way
+tran 1n 10.8u 0 1n
 let vhalf = v(vdd)[0] / 2
 
 * Trip point after the eighth step

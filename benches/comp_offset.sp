@@ -19,7 +19,8 @@ xdut vdd 0 inp inn clk q ciia_comp
 xload q 0 0 logic logic qbuf sky130_fd_sc_hd__buf_2
 
 .control
-tran 0.1n 12u
+* Cap the step at 0.25 ns: a 1 ns cap moves the decision time by 4 % at ss_cold
+tran 0.1n 12u 0 0.25n
 let vhalf = v(vdd)[0] / 2
 
 * Time each decision from the clock edge

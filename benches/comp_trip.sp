@@ -16,7 +16,8 @@ xdut vdd 0 inp inn clk q ciia_comp
 xload q 0 0 logic logic qbuf sky130_fd_sc_hd__buf_2
 
 .control
-tran 1n 49u
+* Cap the step at 1 ns, because each decision resolves a fraction of a millivolt
+tran 1n 49u 0 1n
 let vhalf = v(vdd)[0] / 2
 
 * Find the first strobe that decides high

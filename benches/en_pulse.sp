@@ -46,9 +46,13 @@ cload_p outp 0 2p
 cload_n outn 0 2p
 cload_done done 0 5f
 
+* Solve with KLU, which is faster than the default solver on the extracted cells
+.options klu
+
 .control
 save v(vdd) v(en) v(done) v(xdut.hold) v(xdut.t5) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0)
-tran 2n 136u
+* Cap the step at 20 ns, as in the whole bench
+tran 2n 136u 0 20n
 let half = 0.5 * v(vdd)[0]
 let slots = 7
 

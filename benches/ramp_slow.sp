@@ -21,8 +21,12 @@ cload_p outp 0 2p
 cload_n outn 0 2p
 cload_done done 0 5f
 
+* Solve with KLU, which is faster than the default solver on the extracted cells
+.options klu
+
 .control
-tran 5n 1.028m
+* Cap the step at 20 ns, as in the whole bench
+tran 5n 1.028m 0 20n
 let vod = v(outp) - v(outn)
 let id = i(vsense_p) - i(vsense_n)
 

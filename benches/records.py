@@ -79,7 +79,7 @@ cload_n outn 0 2p
 CALIBRATION = """vidiff idiff 0 {bridge}
 
 .control
-tran 5n 18u
+tran 5n 18u 0 5n
 let half = 0.5 * v(vdd)[0]
 meas tran t_en when v(en) = $&half rise = 1
 meas tran t_done when v(done) = $&half rise = 1
@@ -101,7 +101,7 @@ LINEARITY = """* Balanced through the search, then a slow ramp across the full s
 vidiff idiff 0 pwl(0 0 17u 0 18u -4.8 58u 4.8)
 
 .control
-tran 10n 58u
+tran 10n 58u 0 10n
 let half = 0.5 * v(vdd)[0]
 meas tran t_done when v(done) = $&half rise = 1
 let vod = v(outp) - v(outn)

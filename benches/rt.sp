@@ -30,6 +30,9 @@ cload_n outn 0 2p
 .param curves=0
 .csparam curves={curves}
 
+* Solve with KLU, which is faster than the default solver on the extracted cells
+.options klu
+
 .control
 * Find the trim code as the logic does, one bit a step
 op

@@ -20,8 +20,12 @@ cload_p outp 0 2p
 cload_n outn 0 2p
 cload_done done 0 5f
 
+* Solve with KLU, which is faster than the default solver on the extracted cells
+.options klu
+
 .control
-tran 2n 38u
+* Cap the step at 20 ns, as in the whole bench, and stop one cycle after done
+tran 2n 32u 0 20n
 let vod = v(outp) - v(outn)
 let vcm = 0.5 * (v(outp) + v(outn))
 let vin = v(inp)

@@ -16,7 +16,9 @@ xsensor pin_p pin_n idiff ciia_bridge icm={icm} cwire={cwire}
 vsense_p pin_p inp 0
 vsense_n pin_n inn 0
 * About 4.5 uA of imbalance gives near 4 uA at the pins, the rest flowing in the arms
-vidiff idiff 0 pwl(0 0 22u 0 22.02u 4.5 25u 4.5 25.02u -4.5)
+* Done rises at 15.25 us, or 16.25 us after one missed cycle, and each average
+* below starts 1.25 us or more after the event before it, once the output has settled
+vidiff idiff 0 pwl(0 0 18.5u 0 18.52u 4.5 20.75u 4.5 20.77u -4.5)
 cload_p outp 0 2p
 cload_n outn 0 2p
 cload_done done 0 5f
@@ -25,8 +27,12 @@ cload_done done 0 5f
 .param curves=0
 .csparam curves={curves}
 
+* Solve with KLU, which is faster than the default solver on the extracted cells
+.options klu
+
 .control
-tran 2n 28u
+* Cap the step at 20 ns: a 50 ns cap turns a trim decision that sits on a tie
+tran 2n 23u 0 20n
 let vod = v(outp) - v(outn)
 let id = i(vsense_p) - i(vsense_n)
 let supply_current = -i(vsupply)
@@ -38,13 +44,18 @@ meas tran t_done when v(done) = $&half rise = 1
 let cal_us = (t_done - t_en) * 1e6
 
 * Held output and current at zero, +4 and -4 uA
-meas tran vod_zero avg vod from = 21u to = 22u
-meas tran id_zero avg id from = 21u to = 22u
-meas tran vod_pos avg vod from = 24.5u to = 25u
-meas tran id_pos avg id from = 24.5u to = 25u
-meas tran vod_neg avg vod from = 27.5u to = 28u
-meas tran id_neg avg id from = 27.5u to = 28u
-meas tran idd_avg avg supply_current from = 21u to = 22u
+* Void the run if done comes so late that the zero window has not settled
+if t_done gt 16.3u
+  echo "whole: done at $&t_done s, after the held windows start to settle"
+  quit 1
+end
+meas tran vod_zero avg vod from = 17.5u to = 18.5u
+meas tran id_zero avg id from = 17.5u to = 18.5u
+meas tran vod_pos avg vod from = 20.25u to = 20.75u
+meas tran id_pos avg id from = 20.25u to = 20.75u
+meas tran vod_neg avg vod from = 22.5u to = 23u
+meas tran id_neg avg id from = 22.5u to = 23u
+meas tran idd_avg avg supply_current from = 17.5u to = 18.5u
 meas tran idd_off avg supply_current from = 0.2u to = 0.9u
 let rt = (vod_pos - vod_neg) / (id_pos - id_neg)
 * Offset is the held output at balance over the transimpedance. The pin current at

@@ -17,7 +17,8 @@ xdut vdd 0 inp inn clk q ciia_comp
 xload q 0 0 logic logic qbuf sky130_fd_sc_hd__buf_2
 
 .control
-tran 2n 60u
+* Cap the step at 2 ns, because each decision resolves a fraction of a millivolt
+tran 2n 60u 0 2n
 echo "strobe diff q" > comp_ramp.txt
 
 * Read the held decision late in each strobe, with the input at its rising edge
