@@ -20,8 +20,7 @@ all: netlists rtl layout
 	@echo "make: rows of the whole bench, each at that one condition (log in build/whole_tt.log)"
 	@paste -d '|' <(tail -n +2 build/signoff/ciia.sim.whole/spec/values.csv) \
 	    <(tail -n +3 build/signoff/ciia.sim.whole/spec/table.md) \
-	  | awk -F'|' '{ split($$1, value, ","); \
-	      printf "  %-24s %9s %-4s %-26s %s\n", value[1], value[3], value[4], $$4, $$3 }'
+	  | awk -F'|' -f benches/whole_rows.awk
 
 # Netlist each leaf as a subcircuit
 netlists: $(NETLISTS)
