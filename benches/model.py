@@ -18,6 +18,9 @@ OSDI = ROOT / "build" / "model" / "ciia_amp.osdi"
 BLOCKS = ["buffer", "tia", "tia_loaded", "dac", "comp", "bias"]
 TRANSFER = "rt_curve.txt"
 TRANSFER_POINTS = 17
+WIRING = [0.0, 2e-12, 10e-12]
+COMMON_MODE = [10e-6, 30e-6]
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 PINS = "vdd vss inp inn outp outn ibias en clk cmp pg en_i clk_i hold t0 t1 t2 t3 t4 t5"
 
 SPICEINIT = """set num_threads=1
@@ -81,6 +84,83 @@ def corner_lines(header):
     return "\n".join(lines)
 
 
+def spice_number(text):
+    """A SPICE number with its scale suffix, such as 2p or 10e-12."""
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?", text.strip().lower())
+    if not match:
+        raise BenchError(f"{text!r} is not a number")
+    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+
+
+def parameter(path, name):
+    """The last value that a file's .param lines give a parameter, or None."""
+    value = None
+    for line in Path(path).read_text().splitlines():
+        match = re.match(rf"^\.param\s+{name}\s*=\s*(\S+)\s*$", line, re.IGNORECASE)
+        if match:
+            value = spice_number(match.group(1))
+    return value
+
+
+def own_condition(header):
+    """Wiring and common-mode current of the run, from its header or the bridge's default."""
+    icm = parameter(header, "icm")
+    if icm is None:
+        raise BenchError("the header sets no icm")
+    cwire = parameter(header, "cwire")
+    if cwire is None:
+        cwire = parameter(ROOT / "benches" / "bridge.spice", "cwire")
+    if cwire is None:
+        raise BenchError("neither the header nor the bridge sets cwire")
+    return round(cwire, 16), round(icm, 12)
+
+
+def conditions(own):
+    """Every pair of wiring and common-mode current that the bandwidth is compared at."""
+    cwire, icm = own
+    wiring = sorted({round(value, 16) for value in WIRING + [cwire]})
+    currents = sorted({round(value, 12) for value in COMMON_MODE + [icm]})
+    return [(c, i) for c in wiring for i in currents]
+
+
+def condition_name(cwire, icm):
+    """A figure-safe name such as 10pf_30ua."""
+    def number(value):
+        return f"{value:.4g}".replace(".", "p")
+    return f"{number(cwire * 1e12)}pf_{number(icm * 1e6)}ua"
+
+
+def sweep_control(pairs):
+    """A control block that measures the ac bench's bandwidth at each condition.
+
+    alterparam and reset rebuild the circuit in the same session, so the kit is read
+    once. A measure that fails leaves no vector in the new plot, so the echo errors.
+    """
+    lines = [".control"]
+    for cwire, icm in pairs:
+        lines += [
+            f"alterparam cwire = {cwire:.6g}",
+            f"alterparam icm = {icm:.6g}",
+            "reset",
+            "ac dec 40 1k 100meg",
+            "let zdb = db(v(outp) - v(outn))",
+            "let target = zdb[0] - 3",
+            "meas ac bw_hz when zdb = $&target fall = 1",
+            "let bw_mhz = bw_hz / 1e6",
+            f'echo "bw_{condition_name(cwire, icm)} = $&bw_mhz"',
+        ]
+    lines.append(".endc")
+    return "\n".join(lines) + "\n"
+
+
+def with_sweep(text, pairs):
+    """The ac bench's deck with its control block replaced by the sweep over conditions."""
+    blocks = re.findall(r"^\.control\s*$.*?^\.endc\s*$\n?", text, re.MULTILINE | re.DOTALL)
+    if len(blocks) != 1 or "meas ac bw_hz when zdb" not in blocks[0]:
+        raise BenchError("the ac bench no longer has one control block that measures bw_hz")
+    return text.replace(blocks[0], sweep_control(pairs))
+
+
 def chain_deck(header, netlist):
     """The rt bench on transistors, with its 17-point transfer for the linearity record."""
     return before_end(with_circuit(ROOT / "benches" / "rt.sp", header, netlist), ".param curves=1")
@@ -137,6 +217,18 @@ def figures(log, names):
     return found
 
 
+def bandwidth_errors(model, transistors, names):
+    """Bandwidth error of the model at each condition, in percent of the transistors'."""
+    errors = {}
+    for name in names:
+        if name not in model or name not in transistors:
+            raise BenchError(f"no bandwidth {name} from both runs")
+        if not transistors[name] > 0 or not model[name] > 0:
+            raise BenchError(f"{name} is not a positive bandwidth")
+        errors[name] = 100 * abs(model[name] - transistors[name]) / transistors[name]
+    return errors
+
+
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR", "."))
     header = os.environ.get("SIGNOFF_HEADER")
@@ -162,9 +254,12 @@ def main():
     (work / TRANSFER).unlink(missing_ok=True)
     chain = figures(run_deck(work, "chain", chain_deck(header, netlist)), ["code", "rt_kohm", "id_span_ua"])
     read_transfer(work / TRANSFER)
-    print(f"model: {corner}: transistor chain, AC at mid code", flush=True)
-    chain_ac = figures(run_deck(work, "chain_ac", with_circuit(ROOT / "benches" / "ac.sp", header, netlist)),
-                       ["bw_mhz"])
+    own = own_condition(header)
+    pairs = conditions(own)
+    names = [f"bw_{condition_name(*pair)}" for pair in pairs]
+    print(f"model: {corner}: transistor chain, AC at mid code at {len(pairs)} conditions", flush=True)
+    ac_text = with_circuit(ROOT / "benches" / "ac.sp", header, netlist)
+    chain_ac = figures(run_deck(work, "chain_ac", with_sweep(ac_text, pairs)), names)
 
     # Fit the model from the block runs alone
     print(f"model: {corner}: fitting", flush=True)
@@ -175,8 +270,8 @@ def main():
     # Run the model with the same bridge and search
     print(f"model: {corner}: model run, trim search then -4 and +4 uA", flush=True)
     model = figures(run_deck(work, "model_rt", model_deck(header, "rt")), ["code", "rt_kohm", "id_span_ua"])
-    print(f"model: {corner}: model run, AC at mid code", flush=True)
-    model_ac = figures(run_deck(work, "model_ac", model_deck(header, "ac")), ["bw_mhz"])
+    print(f"model: {corner}: model run, AC at mid code at {len(pairs)} conditions", flush=True)
+    model_ac = figures(run_deck(work, "model_ac", with_sweep(model_deck(header, "ac"), pairs)), names)
     for name, result in (("model", model), ("transistor", chain)):
         if abs(result["id_span_ua"] - 8) > 0.2:
             raise BenchError(f"the {name} run spans {result['id_span_ua']} uA at the pins, not 8 uA")
@@ -184,16 +279,16 @@ def main():
     rt_model = model["rt_kohm"]
     rt_transistor = chain["rt_kohm"]
     block_product = 0.5 * parameters["buffer_gain"] * parameters["rt_tia"] / 1e3
-    bw_model = model_ac["bw_mhz"]
-    bw_transistor = chain_ac["bw_mhz"]
+    own_name = f"bw_{condition_name(*own)}"
+    errors = bandwidth_errors(model_ac, chain_ac, names)
     results = {
         "rt_model_kohm": rt_model,
         "rt_transistor_kohm": rt_transistor,
         "rt_error_pct": 100 * abs(rt_model - rt_transistor) / rt_transistor,
         "rt_blocks_kohm": block_product,
-        "bw_model_mhz": bw_model,
-        "bw_transistors_mhz": bw_transistor,
-        "bw_error_pct": 100 * abs(bw_model - bw_transistor) / bw_transistor,
+        "bw_model_mhz": model_ac[own_name],
+        "bw_transistors_mhz": chain_ac[own_name],
+        "bw_error_pct": max(errors.values()),
         "code_model": model["code"],
         "code_transistor": chain["code"],
         "buffer_gain": parameters["buffer_gain"],
@@ -218,6 +313,11 @@ def main():
         "ipg_ua": parameters["ipg"] * 1e6,
         "idd_on_ua": parameters["idd_on"] * 1e6,
     }
+    for name in names:
+        suffix = name[len("bw_"):]
+        results[f"bw_model_{suffix}_mhz"] = model_ac[name]
+        results[f"bw_transistors_{suffix}_mhz"] = chain_ac[name]
+        results[f"bw_error_{suffix}_pct"] = errors[name]
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
     return 0
