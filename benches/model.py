@@ -15,7 +15,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 OSDI = ROOT / "build" / "model" / "ciia_amp.osdi"
-BLOCKS = ["buffer", "tia", "tia_loaded", "dac", "comp", "bias"]
+BLOCKS = ["bias", "buffer", "tia", "tia_loaded", "dac", "comp"]
+BIASED = ["buffer", "tia_loaded"]
 TRANSFER = "rt_curve.txt"
 TRANSFER_POINTS = 17
 WIRING = [0.0, 2e-12, 10e-12]
@@ -244,10 +245,18 @@ def main():
     (work / ".spiceinit").write_text(SPICEINIT + f"osdi '{OSDI}'\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n")
     corner = os.environ.get("SIGNOFF_CORNER", "?")
 
-    # Run the blocks on transistors
+    # Run the blocks on transistors, the bias cell first so that the buffer draws its current
+    bias = {}
     for block in BLOCKS:
         print(f"model: {corner}: block run {block}", flush=True)
-        run_deck(work, block, with_circuit(ROOT / "benches" / "model" / f"{block}.sp", header, netlist))
+        deck = with_circuit(ROOT / "benches" / "model" / f"{block}.sp", header, netlist)
+        if block in BIASED:
+            deck = before_end(deck, f".param ib_buf_bias={bias['bias_ib_buf']:.10g}")
+        log = run_deck(work, block, deck)
+        if block == "bias":
+            bias = figures(log, ["bias_ib_buf"])
+            if not 2.5e-6 < bias["bias_ib_buf"] < 10e-6:
+                raise BenchError(f"the bias cell draws {bias['bias_ib_buf'] * 1e6:.4g} uA from ib_buf, not about 5 uA")
 
     # Measure the transistor chain as the rt and ac benches do
     print(f"model: {corner}: transistor chain, trim search, -4 and +4 uA, then the transfer", flush=True)
@@ -278,7 +287,7 @@ def main():
 
     rt_model = model["rt_kohm"]
     rt_transistor = chain["rt_kohm"]
-    block_product = 0.5 * parameters["buffer_gain"] * parameters["rt_tia"] / 1e3
+    block_product = 0.5 * extra["buffer_gain"] * parameters["rt_tia"] / 1e3
     own_name = f"bw_{condition_name(*own)}"
     errors = bandwidth_errors(model_ac, chain_ac, names)
     results = {
@@ -291,9 +300,16 @@ def main():
         "bw_error_pct": max(errors.values()),
         "code_model": model["code"],
         "code_transistor": chain["code"],
-        "buffer_gain": parameters["buffer_gain"],
+        "buffer_gain": extra["buffer_gain"],
         "buffer_k3_pct": 100 * parameters["buffer_k3"],
-        "rin_dm_kohm": parameters["rin_dm"] / 1e3,
+        "ib_buf_ua": bias["bias_ib_buf"] * 1e6,
+        "rin_dm_kohm": extra["rin_dm"] / 1e3,
+        "c_pin_pf": parameters["c_pin"] * 1e12,
+        "i_cg_ua": parameters["i_cg_ref"] * 1e6,
+        "v_cg_mv": parameters["v_cg"] * 1e3,
+        "cg_fall_pct_per_ua": 1e-4 * parameters["cg_fall"],
+        "g_loss_us": parameters["g_loss"] * 1e6,
+        "mirror_gain": parameters["mirror_gain"],
         "rin_cm_kohm": parameters["rin_cm"] / 1e3,
         "vpin_v": parameters["vpin"],
         "rt_tia_kohm": parameters["rt_tia"] / 1e3,
@@ -302,6 +318,7 @@ def main():
         "out_high_v": parameters["out_high"],
         "out_low_v": parameters["out_low"],
         "f_buffer_mhz": parameters["f_buffer"] / 1e6,
+        "f_buffer_power": parameters["f_buffer_power"],
         "f_tia_mhz": parameters["f_tia"] / 1e6,
         "dac_zero_na": parameters["dac_zero"] * 1e9,
         "dac_lsb_na": parameters["dac_w0"] * 1e9,

@@ -14,16 +14,23 @@ module ciia_core_va(vdd, vss, inp, inn, outp, outn, ibias, en, clk, cmp, pg, en_
     parameter real vpin = 0.7;
     parameter real icm_ref = 20e-6;
     parameter real rin_cm = 4.5e3 from (0:inf);
-    parameter real rin_dm = 4e3 from (0:inf);
+    parameter real c_pin = 0.75e-12 from [0:inf);
     parameter real input_offset = 0;
+
+    // Common-gate stages
+    parameter real i_cg_ref = 5e-6 from (0:inf);
+    parameter real cg_fall = 0;
+    parameter real v_cg = 40e-3 from (0:inf);
+    parameter real g_loss = 0;
 
     // Buffer core
     parameter real full_scale = 4e-6 from (0:inf);
-    parameter real buffer_gain = 2;
+    parameter real mirror_gain = 2;
     parameter real buffer_k2 = 0;
     parameter real buffer_k3 = 0;
     parameter real cm_gain = 0;
     parameter real f_buffer = 10e6 from (0:inf);
+    parameter real f_buffer_power = 0;
 
     // Transimpedance amplifier
     parameter real rt_tia = 200e3;
@@ -67,8 +74,8 @@ module ciia_core_va(vdd, vss, inp, inn, outp, outn, ibias, en, clk, cmp, pg, en_
     real supply, half_supply, en_level, clk_level, hold_level, enabled;
     real bits[0:5];
     real ib, bias_good;
-    real v_cm, v_dm, i_cm, i_dm, i_p, i_n;
-    real x_in, x_buffer, x_dac, x_tia, vod_lin;
+    real v_cm, v_dm, i_cm, i_cg, g_cg, share, i_dm, i_p, i_n;
+    real x_in, x_buffer, f_mirror, x_dac, x_tia, vod_lin;
     real vod_scale, vcm_target, half_vod, high_room, low_room, vp, vn;
     real decision;
 
@@ -124,20 +131,30 @@ module ciia_core_va(vdd, vss, inp, inn, outp, outn, ibias, en, clk, cmp, pg, en_
         v_cm = 0.5 * (V(inp, vss) + V(inn, vss));
         v_dm = V(inp, vss) - V(inn, vss);
         i_cm = icm_ref + (v_cm - vpin) / rin_cm;
-        i_dm = v_dm / rin_dm;
+
+        // Take the differential current into the common-gate sources, whose current and
+        // conductance fall as the common-mode current raises the pins, and into a loss
+        i_cg = i_cg_ref * limexp(-cg_fall * (i_cm - icm_ref));
+        g_cg = i_cg / v_cg;
+        share = g_cg / (g_cg + g_loss);
+        i_dm = (g_cg + g_loss) * v_dm;
         i_p = i_cm + 0.5 * i_dm;
         i_n = i_cm - 0.5 * i_dm;
-        I(inp, vss) <+ enabled * i_p + g_off * V(inp, vss);
-        I(inn, vss) <+ enabled * i_n + g_off * V(inn, vss);
 
-        // Scale the pin current into the summing nodes, as half their difference
+        // Drive the pins, each with its own capacitance
+        I(inp, vss) <+ enabled * i_p + g_off * V(inp, vss) + c_pin * ddt(V(inp, vss));
+        I(inn, vss) <+ enabled * i_n + g_off * V(inn, vss) + c_pin * ddt(V(inn, vss));
+
+        // Mirror the common-gate share into the summing nodes, as half their difference
         x_in = (i_dm + input_offset) / full_scale;
-        x_buffer = 0.5 * buffer_gain * (i_dm + input_offset) * (1 + buffer_k2 * x_in + buffer_k3 * x_in * x_in)
+        x_buffer = 0.5 * mirror_gain * share * (i_dm + input_offset) * (1 + buffer_k2 * x_in + buffer_k3 * x_in * x_in)
                    + cm_gain * (i_cm - icm_ref);
 
-        // Filter through the first pole, in microamps on its node
+        // Filter through the first pole, which moves with the common-gate current, in
+        // microamps on its node
+        f_mirror = f_buffer * pow(i_cg / i_cg_ref, f_buffer_power);
         I(buffer_node) <+ V(buffer_node) - 1e6 * x_buffer;
-        I(buffer_node) <+ ddt(V(buffer_node) / (`M_TWO_PI * f_buffer));
+        I(buffer_node) <+ ddt(V(buffer_node)) / (`M_TWO_PI * f_mirror);
 
         // Add the trim current, with the half step while hold is low
         x_dac = dac_zero + dac_w0 * bits[0] + dac_w1 * bits[1] + dac_w2 * bits[2] + dac_w3 * bits[3]

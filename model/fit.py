@@ -8,6 +8,7 @@ import numpy as np
 
 DAC_STEP = 62.5e-9
 FULL_SCALE = 4e-6
+PIN_BAND = 20e6
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
@@ -122,7 +123,73 @@ def pole_frequency(frequency, magnitude, tolerance=0.05):
     return corner
 
 
-def fit_buffer(dc, cm, ac, full_scale=FULL_SCALE):
+def pin_capacitance(frequency, conductance, susceptance, band=PIN_BAND, tolerance=0.1):
+    """Capacitance of each pin from the imaginary part of its differential admittance.
+
+    The susceptance is fitted by least squares to 2 pi f C up to the band's edge, and a
+    pin whose susceptance departs from that line where it is large enough to read
+    (above a hundredth of the conductance) is refused.
+    """
+    inside = frequency <= band
+    if np.count_nonzero(inside) < 4:
+        raise FitError("the pin admittance table holds too few points in its band")
+    omega = 2 * math.pi * frequency[inside]
+    capacitance = np.sum(omega * susceptance[inside]) / np.sum(omega ** 2)
+    if not capacitance > 0:
+        raise FitError("the pins are not capacitive")
+    readable = np.abs(susceptance[inside]) > 0.01 * np.abs(conductance[inside])
+    if np.count_nonzero(readable) < 3:
+        raise FitError("the pin susceptance is too small to read in its band")
+    deviation = np.max(np.abs(susceptance[inside][readable] / (omega[readable] * capacitance) - 1))
+    if deviation > tolerance:
+        raise FitError(f"the pin susceptance departs {100 * deviation:.3g} % from one capacitance")
+    return capacitance
+
+
+def fit_pins(levels, gain):
+    """Common-gate conductance, its fall with the common-mode current, and the loss at each pin.
+
+    levels holds the pin conductance, current gain, transadmittance corner and common-gate
+    current at the corner's
+    icm (first row) and at other common-mode currents. The gain falls as the pin
+    conductance does, because a fixed conductance at the pin takes a larger share:
+    gain = mirror_gain * (1 - g_loss / pin_g). The rest of the pin conductance is the
+    common-gate stage's, whose logarithm is fitted as a line in the pin current through
+    the corner's own point.
+    """
+    if len(levels["scale"]) < 2 or levels["scale"][0] != 0:
+        raise FitError("the pin table must start at the corner's icm and hold another level")
+    current, conductance = levels["pin_cm"], levels["pin_g"]
+    if np.ptp(current) < 5e-6:
+        raise FitError("the pin table spans less than 5 uA of common-mode current")
+    if np.any(conductance <= 0) or np.any(levels["i_cg"] <= 0):
+        raise FitError("the pin table holds a conductance or common-gate current that is not positive")
+    intercept, slope = polynomial(1 / conductance, levels["gain"], 1)
+    g_loss = -slope / intercept
+    if not abs(g_loss) < 0.5 * conductance.min():
+        raise FitError(f"a loss conductance of {g_loss * 1e6:.4g} uS is not a small part of the pin's")
+    g_cg = conductance - g_loss
+    step = current - current[0]
+    fall = -np.sum(step * np.log(g_cg / g_cg[0])) / np.sum(step ** 2)
+    share = g_cg[0] / conductance[0]
+
+    # Fit the transadmittance corner as a power of the common-gate current
+    if np.any(levels["corner"] <= 0):
+        raise FitError("the pin table holds a corner frequency that is not positive")
+    relative = np.log(g_cg / g_cg[0])
+    power = np.sum(relative * np.log(levels["corner"] / levels["corner"][0])) / np.sum(relative ** 2)
+    return {
+        "i_cg_ref": levels["i_cg"][0],
+        "v_cg": levels["i_cg"][0] / g_cg[0],
+        "cg_fall": fall,
+        "f_buffer_power": power,
+        "g_loss": g_loss,
+        "mirror_gain": gain / share,
+        "rin_dm": 1 / conductance[0],
+    }
+
+
+def fit_buffer(dc, cm, ac, levels, full_scale=FULL_SCALE):
     inside = np.abs(dc["pin_diff"]) <= 1.1 * full_scale
     if np.count_nonzero(inside) < 6 or dc["pin_diff"].min() > -full_scale or dc["pin_diff"].max() < full_scale:
         raise FitError("the buffer sweep does not cover the full scale at the pins")
@@ -133,8 +200,6 @@ def fit_buffer(dc, cm, ac, full_scale=FULL_SCALE):
     def zero(values):
         return np.polynomial.polynomial.polyval(0.0, polynomial(pin, values[inside], 2))
 
-    rin_dm = polynomial(pin, dc["pin_vdm"][inside], 1)[1]
-
     # Take the common-mode step, less the differential current that it moved
     if len(cm["pin_cm"]) != 2:
         raise FitError("the common-mode run must have two points")
@@ -142,19 +207,21 @@ def fit_buffer(dc, cm, ac, full_scale=FULL_SCALE):
     if abs(cm_step) < 1e-9:
         raise FitError("the common-mode step moved no current")
     diff_step = (cm["sum_diff"][1] - cm["sum_diff"][0]) - gain * (cm["pin_diff"][1] - cm["pin_diff"][0])
-    return {
+    result = fit_pins(levels, gain)
+    result.update({
         "buffer_gain": gain,
         "buffer_k2": k2,
         "buffer_k3": k3,
         "input_offset": offset / gain,
-        "rin_dm": rin_dm,
         "rin_cm": (cm["pin_vcm"][1] - cm["pin_vcm"][0]) / cm_step,
         "cm_gain": 0.5 * diff_step / cm_step,
         "vpin": zero(dc["pin_vcm"]),
         "icm_ref": zero(dc["pin_cm"]),
-        "f_buffer": pole_frequency(ac["scale"], ac["gain"]),
+        "c_pin": pin_capacitance(ac["scale"], ac["pin_g"], ac["pin_b"]),
+        "f_buffer": pole_frequency(ac["scale"], ac["transfer"]),
         "idd_buffer": zero(dc["supply"]),
-    }
+    })
+    return result
 
 
 def extreme(values, highest):
@@ -281,8 +348,9 @@ def fit_bias(dc, vdd, nominal=5e-6):
 def combine(buffer, tia, dac, comparator, bias, off):
     """Model card parameters from the block fits."""
     parameters = {}
-    for name in ("vpin", "icm_ref", "rin_cm", "rin_dm", "input_offset", "buffer_gain", "buffer_k2",
-                 "buffer_k3", "cm_gain", "f_buffer"):
+    for name in ("vpin", "icm_ref", "rin_cm", "c_pin", "i_cg_ref", "v_cg", "cg_fall", "g_loss", "input_offset",
+                 "f_buffer_power",
+                 "mirror_gain", "buffer_k2", "buffer_k3", "cm_gain", "f_buffer"):
         parameters[name] = buffer[name]
     for name in ("rt_tia", "tia_k2", "tia_k3", "tia_offset", "f_tia", "cm_k2", "out_high", "out_low"):
         parameters[name] = tia[name]
@@ -308,7 +376,8 @@ def fit_folder(folder, vdd):
     columns = ("pin_diff", "pin_cm", "sum_diff", "pin_vdm", "pin_vcm", "supply")
     buffer = fit_buffer(read_table(folder / "buffer_dc.txt", columns, 8),
                         read_table(folder / "buffer_cm.txt", columns),
-                        read_table(folder / "buffer_ac.txt", ("gain",), 10))
+                        read_table(folder / "buffer_ac.txt", ("gain", "pin_g", "pin_b", "transfer"), 10),
+                        read_table(folder / "buffer_icm.txt", ("pin_cm", "pin_vcm", "pin_g", "gain", "corner", "i_cg")))
     tia = fit_tia(read_table(folder / "tia_dc.txt", ("outp", "outn", "supply"), 8),
                   read_table(folder / "tia_swing_up.txt", ("outp", "outn"), 4),
                   read_table(folder / "tia_swing_down.txt", ("outp", "outn"), 4),
@@ -323,6 +392,8 @@ def fit_folder(folder, vdd):
         off.update(read_figures(folder / f"{block}.log", (f"{block}_off",)))
     parameters = combine(buffer, tia, dac, comparator, bias, off)
     extra = {
+        "buffer_gain": buffer["buffer_gain"],
+        "rin_dm": buffer["rin_dm"],
         "comp_hysteresis": comparator["comp_hysteresis"],
         "dac_dnl_lsb": dac["dac_dnl_lsb"],
     }

@@ -20,7 +20,6 @@ BUFFER_K3 = -0.004
 RT_TIA = 210e3
 TIA_K3 = -0.002
 TIA_OFFSET = 3e-3
-RIN_DM = 7e3
 RIN_CM = 5e3
 VPIN = 0.7
 ICM = 20e-6
@@ -35,6 +34,30 @@ CM_ERROR = 4e-3
 OUT_HIGH = 1.70
 OUT_LOW = 0.05
 IPG = 0.9e-6
+C_PIN = 0.8e-12
+I_CG = 5e-6
+V_CG = 0.04
+CG_FALL = 8e3
+G_LOSS = 5e-6
+F_POWER = 0.5
+LEVELS = [ICM, 11e-6, 32e-6]
+
+
+def pin_conductance(current, cg_fall=CG_FALL, g_loss=G_LOSS):
+    """Common-gate and loss conductance of a pin at a common-mode current."""
+    return I_CG / V_CG * np.exp(-cg_fall * (current - ICM)), g_loss
+
+
+def write_levels(path, cg_fall=CG_FALL, g_loss=G_LOSS, levels=LEVELS):
+    """Pin table with the gain set by the loss share, and GAIN at the corner's own level."""
+    g_cg, loss = pin_conductance(np.array(levels), cg_fall, g_loss)
+    share = g_cg / (g_cg + loss)
+    mirror = GAIN / share[0]
+    corner = F_BUFFER * (g_cg / g_cg[0]) ** F_POWER
+    names = ["level", "pin_cm", "pin_vcm", "pin_g", "gain", "corner", "i_cg"]
+    write_table(path, names, [[0, 10e-6, 30e-6][:len(levels)], levels, VPIN + RIN_CM * (np.array(levels) - ICM),
+                              g_cg + loss, mirror * share, corner, g_cg * V_CG])
+    return mirror
 
 
 def write_table(path, names, columns):
@@ -55,12 +78,17 @@ def write_blocks(folder):
     names = ["v-sweep", "pin_diff", "pin_cm", "sum_diff", "pin_vdm", "pin_vcm", "supply"]
     sum_diff = GAIN * pin * (1 + BUFFER_K3 * (pin / FS) ** 2)
     flat = np.ones_like(pin)
+    rin_dm = 1 / sum(pin_conductance(ICM))
     write_table(folder / "buffer_dc.txt", names,
-                [pin, pin, ICM * flat, sum_diff, RIN_DM * pin, VPIN * flat, 80e-6 * flat])
+                [pin, pin, ICM * flat, sum_diff, rin_dm * pin, VPIN * flat, 80e-6 * flat])
     write_table(folder / "buffer_cm.txt", names,
                 [[0, 1], [0, 0], [ICM, ICM + 1e-6], [0, 2 * CM_GAIN * 1e-6], [0, 0], [VPIN, VPIN + RIN_CM * 1e-6],
                  [80e-6, 80e-6]])
-    write_table(folder / "buffer_ac.txt", ["frequency", "gain"], [frequency, single_pole(frequency, F_BUFFER, GAIN)])
+    conductance = sum(pin_conductance(ICM)) * np.ones_like(frequency)
+    write_table(folder / "buffer_ac.txt", ["frequency", "gain", "pin_g", "pin_b", "transfer"],
+                [frequency, single_pole(frequency, F_BUFFER, GAIN), conductance, 2 * np.pi * frequency * C_PIN,
+                 single_pole(frequency, F_BUFFER, GAIN * conductance[0])])
+    write_levels(folder / "buffer_icm.txt")
     (folder / "buffer.log").write_text("buffer_off = 1e-10\n")
 
     # TIA: a cubic transimpedance about its common mode, and both swing sweeps
@@ -108,8 +136,10 @@ def test_known_answer(tmp_path):
     write_blocks(tmp_path)
     parameters, extra = fit.fit_folder(tmp_path, VDD)
     expected = {
-        "buffer_gain": GAIN, "rt_tia": RT_TIA, "dac_w0": STEP, "dac_w5": 32 * STEP, "dac_zero": DAC_ZERO,
-        "dac_half": HALF, "rin_dm": RIN_DM, "rin_cm": RIN_CM, "vpin": VPIN, "icm_ref": ICM, "cm_gain": CM_GAIN,
+        "mirror_gain": GAIN * (1 + G_LOSS * V_CG / I_CG), "rt_tia": RT_TIA, "dac_w0": STEP, "dac_w5": 32 * STEP,
+        "dac_zero": DAC_ZERO, "dac_half": HALF, "rin_cm": RIN_CM, "vpin": VPIN, "icm_ref": ICM, "cm_gain": CM_GAIN,
+        "c_pin": C_PIN, "i_cg_ref": I_CG, "v_cg": V_CG, "cg_fall": CG_FALL, "g_loss": G_LOSS,
+        "f_buffer_power": F_POWER,
         "tia_offset": TIA_OFFSET, "f_buffer": F_BUFFER, "f_tia": F_TIA, "vcm_out": VCM_BIAS + CM_ERROR,
         "out_high": OUT_HIGH, "out_low": OUT_LOW, "comp_offset": 0.5e-3,
     }
@@ -122,6 +152,8 @@ def test_known_answer(tmp_path):
     assert parameters["idd_on"] == pytest.approx(80e-6 + 100e-6 + 6e-6 + 9e-6, rel=1e-6)
     assert parameters["idd_off"] == pytest.approx(1e-9, rel=1e-6)
     assert extra["dac_dnl_lsb"] == pytest.approx(0, abs=1e-6)
+    assert extra["buffer_gain"] == pytest.approx(GAIN, rel=1e-6)
+    assert extra["rin_dm"] == pytest.approx(1 / (I_CG / V_CG + G_LOSS), rel=1e-6)
 
 
 def test_swapped_sign_is_kept(tmp_path):
@@ -270,3 +302,89 @@ def test_broken_dac_raises(tmp_path, damage):
                 [codes, difference, -difference, 6e-6 + 0 * codes])
     with pytest.raises(fit.FitError):
         fit.fit_folder(tmp_path, VDD)
+
+
+@pytest.mark.parametrize("cg_fall, g_loss", [(CG_FALL, G_LOSS), (-CG_FALL, G_LOSS), (CG_FALL, -0.6 * G_LOSS)])
+def test_pins_known_answer(tmp_path, cg_fall, g_loss):
+    print(f"fit: pin table with the common-gate conductance falling {cg_fall:g} /A and {g_loss * 1e6:g} uS of loss")
+    mirror = write_levels(tmp_path / "buffer_icm.txt", cg_fall, g_loss)
+    levels = fit.read_table(tmp_path / "buffer_icm.txt", ("pin_cm", "pin_vcm", "pin_g", "gain", "corner", "i_cg"))
+    result = fit.fit_pins(levels, GAIN)
+    print(f"fit: cg_fall {result['cg_fall']:.6g} /A, g_loss {result['g_loss'] * 1e6:.6g} uS, "
+          f"mirror gain {result['mirror_gain']:.6g}")
+    assert result["cg_fall"] == pytest.approx(cg_fall, rel=1e-3)
+    assert result["g_loss"] == pytest.approx(g_loss, rel=1e-3)
+    assert result["mirror_gain"] == pytest.approx(mirror, rel=1e-6)
+    assert result["v_cg"] == pytest.approx(V_CG, rel=1e-6)
+    assert result["i_cg_ref"] == pytest.approx(I_CG, rel=1e-6)
+    assert result["f_buffer_power"] == pytest.approx(F_POWER, rel=1e-6)
+
+
+def test_pins_with_two_levels(tmp_path):
+    print("fit: pin table at the corner's icm and one other level")
+    write_levels(tmp_path / "buffer_icm.txt", levels=[ICM, 32e-6])
+    levels = fit.read_table(tmp_path / "buffer_icm.txt", ("pin_cm", "pin_vcm", "pin_g", "gain", "corner", "i_cg"))
+    result = fit.fit_pins(levels, GAIN)
+    assert result["cg_fall"] == pytest.approx(CG_FALL, rel=1e-3)
+    assert result["g_loss"] == pytest.approx(G_LOSS, rel=1e-3)
+
+
+@pytest.mark.parametrize("damage", ["missing", "one level", "not own first", "narrow", "negative", "no corner",
+                                    "big loss", "garbled"])
+def test_bad_pin_table_raises(tmp_path, damage):
+    print(f"fit: pin table {damage}")
+    write_blocks(tmp_path)
+    path = tmp_path / "buffer_icm.txt"
+    names = ["level", "pin_cm", "pin_vcm", "pin_g", "gain", "corner", "i_cg"]
+    table = fit.read_table(path, names[1:])
+    columns = [table["scale"]] + [table[name] for name in names[1:]]
+    if damage == "missing":
+        path.unlink()
+    elif damage == "one level":
+        write_table(path, names, [column[:1] for column in columns])
+    elif damage == "not own first":
+        write_table(path, names, [column[::-1] for column in columns])
+    elif damage == "narrow":
+        columns[1] = ICM + np.array([0, 1e-6, 2e-6])
+        write_table(path, names, columns)
+    elif damage == "negative":
+        columns[6] = -columns[6]
+        write_table(path, names, columns)
+    elif damage == "no corner":
+        columns[5] = 0 * columns[5]
+        write_table(path, names, columns)
+    elif damage == "big loss":
+        columns[4] = GAIN * np.array([1.0, 1.5, 0.6])
+        write_table(path, names, columns)
+    else:
+        path.write_text(path.read_text().replace("e-05", "e-O5", 1))
+    with pytest.raises(fit.FitError):
+        fit.fit_folder(tmp_path, VDD)
+
+
+@pytest.mark.parametrize("capacitance", [0.3e-12, 0.8e-12, 2.5e-12])
+def test_pin_capacitance_known_answer(capacitance):
+    print(f"fit: pin admittance of 130 uS and {capacitance * 1e12:g} pF")
+    frequency = np.logspace(4, 9, 101)
+    conductance = 130e-6 * np.ones_like(frequency)
+    found = fit.pin_capacitance(frequency, conductance, 2 * np.pi * frequency * capacitance)
+    print(f"fit: {found * 1e12:.6g} pF")
+    assert found == pytest.approx(capacitance, rel=1e-6)
+
+
+@pytest.mark.parametrize("damage", ["negative", "inductive", "resonant", "above band"])
+def test_bad_pin_admittance_raises(damage):
+    print(f"fit: pin admittance {damage}")
+    frequency = np.logspace(4, 9, 101)
+    conductance = 130e-6 * np.ones_like(frequency)
+    susceptance = 2 * np.pi * frequency * C_PIN
+    if damage == "negative":
+        susceptance = -susceptance
+    elif damage == "inductive":
+        susceptance = susceptance - 1 / (2 * np.pi * frequency * 2e-3)
+    elif damage == "resonant":
+        susceptance = susceptance * (1 - (frequency / 8e6) ** 2)
+    else:
+        frequency, conductance, susceptance = frequency[70:], conductance[70:], susceptance[70:]
+    with pytest.raises(fit.FitError):
+        fit.pin_capacitance(frequency, conductance, susceptance)

@@ -15,6 +15,11 @@ cpg pg 0 5f
 set wr_singlescale
 set wr_vecnames
 
+* Current that the buffer's bias mirror draws, for the buffer's block runs
+op
+let ib_buf_sink = -i(vbuf)
+echo "bias_ib_buf = $&ib_buf_sink"
+
 * Lower the reference from 5 uA to zero
 dc iref 5u 0 -25n
 let supply = -i(vsupply)

@@ -1,11 +1,12 @@
 model block: TIA transimpedance against frequency, loaded as in the core
 .include benches/bridge.spice
 
-* Supplies and bias
+* Supplies and bias, with the buffer's bias set by the model bench as in its own block run
+.param ib_buf_bias=5u
 vdd vdd 0 {vdd}
 vcm vcm 0 {vdd/2}
 ibias vdd itia 5u
-ibuf_bias ib_buf 0 5u
+ibuf_bias ib_buf 0 {ib_buf_bias}
 idac_ref idac 0 2u
 vcode_high code_high 0 {vdd}
 
