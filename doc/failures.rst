@@ -481,3 +481,28 @@ zero came out in no order (high at -0.1 mV, low at 0 and +0.1 mV on the way up a
 ss_cold), which is the integration error of the regeneration and not the circuit. With
 a 2 ns step and 0.2 mV a strobe the decisions are monotonic both ways, and the fit raises
 if the decisions against the ramp spread over more than 1 mV.
+
+Model bandwidth away from the wiring and icm it was fitted at
+-------------------------------------------------------------
+
+The model's input was a pure resistance, fitted at the corner's own icm and 2 pF of
+wiring. The model bench, changed to compare the bandwidth at 0, 2 and 10 pF and at icm
+of 10 and 30 uA as well (commit 551f064, model still unchanged), read 5.76 % at tt
+(10 pF, 30 uA) and 7.71 % at ss_cold (10 pF, 10 uA). With 10 pF the model's bandwidth at
+tt rose with icm (1.70 to 1.85 MHz) while the transistors' fell (1.78 to 1.75 MHz),
+because the pins' conductance follows the common-gate current, which falls as icm raises
+the pins, and the model held it fixed. Three causes were found and fixed in turn, each
+checked with the model bench.
+
+1. The pins now have their own capacitance (0.70 to 0.79 pF) and a conductance that
+   falls with the common-mode current, fitted from buffer runs at three icm, and the first
+   pole is fitted on the transadmittance from the pin voltage. The worst errors fell to
+   3.31 % at tt and 1.60 % at ss_cold, both at 10 pF, with the model low by about 3 %.
+2. In the whole circuit the pins' conductance was 3.9 % above the buffer block's at tt
+   (130.6 against 125.7 uS), because the bias cell sinks 5.19 uA from ib_buf and not the
+   block's ideal 5 uA. The bias cell now runs first and the buffer's block runs draw its
+   current. The worst error fell to 1.03 % at tt, but ff_hot read 3.76 % at 0 pF and
+   30 uA, where its transistors' bandwidth fell 3.2 % from 10 to 30 uA.
+3. The first pole now follows a fitted power of the common-gate current (0.60 to 0.82).
+   The worst error over the conditions is 0.54 to 1.01 % at the five corners (README,
+   Model).

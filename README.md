@@ -223,41 +223,81 @@ flip-flops, so they are timed for recovery and not for removal.
 
 `model/ciia_amp.va` is a Verilog-A model (module `ciia_core_va`, compiled by OpenVAF
 with `make model`) with the pins of the analog core `ciia_core`, so it stands where
-`xcore` stands and the calibration logic drives it through d_cosim. Its inputs are held
-near their pin voltage through the fitted common-mode and differential input
-resistances. The buffer's current gain, with its cubic bow and common-mode to
-differential gain, feeds a first pole, the trim DAC adds its six fitted bit weights and
-the half step while hold is low, and the TIA's transimpedance with its bow feeds a second
-pole. Each output is limited to its swing with rounded knees about the output common
-mode, and the comparator decision is a tanh of the output difference less the
-comparator's offset. Power-good follows en and the current in ibias, and the supply
-current is the sum of the blocks' own.
+`xcore` stands and the calibration logic drives it through d_cosim. Each input pin has
+its own capacitance and is held near its pin voltage through the fitted common-mode
+resistance. The differential conductance of a pin is that of the common-gate stage plus
+a small loss. The common-gate current, and with it its conductance, falls as the
+common-mode current raises the pins, so the input pole forms with whatever wiring the
+bench's sensor model puts on the pins, at any icm. The common-gate stages pass their
+share of the pin current to the mirrors, whose gain, cubic bow and common-mode to
+differential gain feed a first pole that moves with the common-gate current. The trim
+DAC adds its six fitted bit weights and the half step while hold is low, and the TIA's
+transimpedance with its bow feeds a second pole. Each output is limited to its swing
+with rounded knees about the output common mode, and the comparator decision is a tanh
+of the output difference less the comparator's offset. Power-good follows en and the
+current in ibias, and the supply current is the sum of the blocks' own.
 
 The command bench `model` (`benches/model.py`) fits every parameter at the run's corner
 from block runs on transistors (`benches/model/`, with the drawn cells extracted), which
-`model/fit.py` reads. The two poles come from AC runs: the buffer's current gain into held
-summing nodes, and the TIA's transimpedance with the buffer and the DAC on its summing
-nodes, each by a least-squares one-pole fit up to its -3 dB point. The bench then measures
-the whole transistor circuit as the rt and ac benches do, and runs those benches again
-with the fitted model in place of the core. The model's figures therefore come from the
-blocks alone, and the chain runs serve only as the comparison. The rt run with curves=1
-also writes the 17-point transfer that the linearity record reads.
+`model/fit.py` reads. The bias cell runs first, and the buffer's block runs draw the
+current that it sinks from ib_buf (5.19 uA at tt), because the common-gate current
+follows it. The buffer's AC run gives the pin capacitance from the pins' differential
+admittance and the first pole from the transadmittance into held summing nodes. The
+buffer is run again at icm of 10 and 30 uA in the same ngspice session (alterparam and
+reset), for the pin conductance, the current gain, the transadmittance corner and the
+common-gate current at each. The loss conductance and the mirror gain come from the
+fall of the gain with the pin resistance, and the rest of the conductance is fitted as
+an exponential in the pin current. The second pole comes from the TIA's transimpedance
+with the buffer and the DAC on its summing nodes. Each pole is a least-squares one-pole
+fit up to its -3 dB point.
 
-| Corner | Rt model (kOhm) | Rt transistors (kOhm) | Error (%) | Bandwidth model (MHz) | Bandwidth transistors (MHz) | Error (%) |
-|---|---|---|---|---|---|---|
-| tt | 197.40 | 197.45 | 0.024 | 3.245 | 3.145 | 3.18 |
-| ss_cold | 216.02 | 216.06 | 0.020 | 2.714 | 2.661 | 1.99 |
-| ff_hot | 177.06 | 177.11 | 0.028 | 3.820 | 3.686 | 3.63 |
-| ff_hot_res_high | 236.34 | 236.40 | 0.027 | 2.425 | 2.363 | 2.62 |
-| ss_cold_res_low | 161.85 | 161.88 | 0.020 | 4.464 | 4.319 | 3.34 |
+| Parameter | Meaning | tt |
+|---|---|---|
+| c_pin | capacitance of each pin to vss | 0.74 pF |
+| i_cg_ref, v_cg | common-gate current at the corner's icm, and that current over its conductance | 5.10 uA, 40.4 mV |
+| cg_fall | fall of the common-gate conductance per uA of common-mode current | 0.78 % |
+| g_loss | conductance at each pin that does not reach the common-gate stage | 4.4 uS |
+| mirror_gain | current gain from the common-gate stages into the summing nodes | 2.052 |
+| f_buffer, f_buffer_power | first pole, and the power of the common-gate current that it follows | 15.5 MHz, 0.63 |
 
-These figures come from the model bench in the clean-clone CI run of commit 78268ad
-(buffer, TIA, DAC and comparator extracted, bias cell from its schematic). The project
-rows `model_rt` and `model_bandwidth` hold the model's own transimpedance between 160 and
-240 kOhm and its bandwidth within 5 % of the transistors'. The model has no common-mode
-path at 100 kHz (its common-mode gain is fitted from a DC step), no input capacitance and
-no noise. Its supply current is the sum of the blocks' own, about 3 % below the whole
-bench's, a gap that has not been traced to a block.
+The bench then measures the whole transistor circuit as the rt bench does, and as the ac
+bench does at 0, 2 and 10 pF of wiring and at icm of 10 uA, 30 uA and the corner's own,
+all in one ngspice session. It runs those benches again with the fitted model in place
+of the core. The model's figures therefore come from the blocks alone, and the chain
+runs serve only as the comparison. Each condition's bandwidth error is printed under its
+own name (`bw_error_10pf_30ua_pct`), and `bw_error_pct` is the worst of them. The rt run
+with curves=1 also writes the 17-point transfer that the linearity record reads.
+
+| Corner | Rt model (kOhm) | Rt transistors (kOhm) | Error (%) | Bandwidth model (MHz) | Bandwidth transistors (MHz) | Worst bandwidth error (%) | Where |
+|---|---|---|---|---|---|---|---|
+| tt | 197.45 | 197.45 | 0.002 | 3.149 | 3.145 | 0.84 | 10 pF, 30 uA |
+| ss_cold | 216.10 | 216.06 | 0.015 | 2.670 | 2.661 | 0.54 | 0 pF, 10 uA |
+| ff_hot | 177.10 | 177.11 | 0.008 | 3.673 | 3.686 | 1.01 | 10 pF, 10 uA |
+| ff_hot_res_high | 236.39 | 236.40 | 0.006 | 2.374 | 2.363 | 0.94 | 0 pF, 10 uA |
+| ss_cold_res_low | 161.90 | 161.88 | 0.015 | 4.314 | 4.319 | 0.62 | 10 pF, 10 uA |
+
+These figures come from `signoff sim signoff/ciia.toml model --corner CORNER --samples 0`
+at each corner on commit 5100b26 (buffer, TIA, DAC and comparator extracted, bias cell
+from its schematic), not from a CI run. The transimpedance and the two bandwidths are at
+the corner's own icm and 2 pF, and the last two columns give the worst of the 6 or 9
+conditions. A bench run takes 94 to 131 CPU-s a corner.
+
+The project rows `model_rt` and `model_bandwidth` hold the model's own transimpedance
+between 160 and 240 kOhm and its bandwidth within 5 % of the transistors' at every one
+of those conditions. The transimpedance moves with icm as the transistors' does, because
+the loss takes a larger share of the pin current as the common-gate conductance falls.
+At tt the transistors read 198.03, 197.45 and 196.93 kOhm at icm 10, 20 and 30 uA and the
+model 198.00, 197.45 and 196.89 kOhm (rt bench alone at 10 and 30 uA, outside the model
+bench, on the parameters of the tt run of commit 5100b26). The model bench's own rt
+runs stay at the corner's icm.
+
+The model's common-mode input is a resistance, with its common-mode gain fitted from a
+DC step. On transistors the common-mode impedance rises above about 30 kHz as the
+separation loop's gain falls (to about 17 kOhm at 3 MHz at tt), which the model lacks.
+The TIA's bias and the DAC's reference in the block runs are ideal 5 uA and 2 uA sources,
+not the bias cell's, and the model has no noise. Its supply current is the sum of the
+blocks' own, about 3 % below the whole bench's, a gap that has not been traced to a
+block.
 
 The long records run on the model with the logic in Icarus, outside CI, through
 `make records` (all five corners, or one with `CORNER=tt`). They cover calibration over
