@@ -38,7 +38,7 @@ ROWS = [
     ("ciia", "pm_separation_source", "Phase margin, separation loop", "0 and 10 pF wiring"),
     ("ciia", "model_transimpedance", "Model against transistor Rt", "same corner"),
     ("ciia", "model_rt", "Model transimpedance", "parameters from block runs"),
-    ("ciia", "model_bandwidth", "Model against transistor bandwidth", "same corner, 2 pF wiring"),
+    ("ciia", "model_bandwidth", "Model against transistor bandwidth", "0, 2 and 10 pF wiring, icm 10 and 30 uA"),
     ("ciia_buffer", "buffer_gain", "Buffer core current gain", "100 kHz, into a virtual ground"),
     ("ciia_tia", "tia_rt", "TIA transimpedance alone", "current sources at the summing nodes"),
     ("ciia_dac", "dac_cell_span", "DAC span alone, at the input", "codes 0 to 63, virtual grounds"),
