@@ -28,7 +28,7 @@ netlists: $(NETLISTS)
 build/xschem/%.spice: xschem/%.sch
 	@echo "make: netlisting $*"
 	@mkdir -p build/xschem $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
+	@xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
 # Compile the calibration logic for d_cosim
@@ -37,14 +37,15 @@ rtl: build/rtl/ciia_cal.vvp
 build/rtl/ciia_cal.vvp: rtl/ciia_cal.sv
 	@echo "make: compiling the calibration logic"
 	@mkdir -p build/rtl
-	iverilog -g2012 -Wall -o $@ $<
+	@iverilog -g2012 -Wall -o $@ $<
 
 # Compile the Verilog-A model of the core
 model: build/model/ciia_amp.osdi
 
 build/model/ciia_amp.osdi: model/ciia_amp.va
 	@mkdir -p build/model
-	openvaf $< -o $@
+	@echo "make: compiling the Verilog-A model"
+	@openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
 
 # Draw each leaf that has a layout script in Magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -55,9 +56,8 @@ layout: $(patsubst %,build/layout/%.gds,$(DRAWN))
 build/layout/%.gds: layout/%.tcl layout/devices.tcl
 	@echo "make: drawing $* in Magic"
 	@mkdir -p build/layout
-	rm -f $@
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
-	@grep '^layout:' build/layout/$*.log
+	@rm -f $@
+	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
 # Picture of the drawn core for the documents

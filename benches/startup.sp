@@ -24,8 +24,9 @@ cload_done done 0 5f
 .options klu
 
 .control
-* Cap the step at 20 ns, as in the whole bench, and stop one cycle after done
-tran 2n 32u 0 20n
+* Cap the step at 20 ns, as in the whole bench, and stop once a ramp calibration of
+* 20 us would have ended
+tran 2n 37.5u 0 20n
 let vod = v(outp) - v(outn)
 let vcm = 0.5 * (v(outp) + v(outn))
 let vin = v(inp)

@@ -42,40 +42,44 @@ let half = 0.5 * v(vdd)[0]
 meas tran t_en when v(en) = $&half rise = 1
 meas tran t_done when v(done) = $&half rise = 1
 let cal_us = (t_done - t_en) * 1e6
-
-* Held output and current at zero, +4 and -4 uA
-* Void the run if done comes so late that the zero window has not settled
-if t_done gt 16.3u
-  echo "whole: done at $&t_done s, after the held windows start to settle"
-  quit 1
-end
-meas tran vod_zero avg vod from = 17.5u to = 18.5u
-meas tran id_zero avg id from = 17.5u to = 18.5u
-meas tran vod_pos avg vod from = 20.25u to = 20.75u
-meas tran id_pos avg id from = 20.25u to = 20.75u
-meas tran vod_neg avg vod from = 22.5u to = 23u
-meas tran id_neg avg id from = 22.5u to = 23u
-meas tran idd_avg avg supply_current from = 17.5u to = 18.5u
-meas tran idd_off avg supply_current from = 0.2u to = 0.9u
-let rt = (vod_pos - vod_neg) / (id_pos - id_neg)
-* Offset is the held output at balance over the transimpedance. The pin current at
-* balance comes from the pins' voltage offset through the arms, which the trim has
-* already nulled, so it is printed apart and never subtracted.
-let offset_na = abs(vod_zero) / rt * 1e9
-let id_zero_na = id_zero * 1e9
-let rt_kohm = rt / 1e3
-let power_uw = idd_avg * v(vdd)[0] * 1e6
-let id_pos_ua = id_pos * 1e6
-let id_neg_ua = id_neg * 1e6
-echo "id_pos_ua = $&id_pos_ua"
-echo "id_neg_ua = $&id_neg_ua"
 echo "cal_us = $&cal_us"
-echo "offset_na = $&offset_na"
-echo "id_zero_na = $&id_zero_na"
-echo "rt_kohm = $&rt_kohm"
-echo "power_uw = $&power_uw"
+
+* Supply current with en low
+meas tran idd_off avg supply_current from = 0.2u to = 0.9u
 let powerdown_ua = idd_off * 1e6
 echo "powerdown_ua = $&powerdown_ua"
+
+* Held output and current at zero, +4 and -4 uA
+* A done later than 16.3 us leaves the zero window unsettled, so the held figures are
+* then not printed and their rows fail for want of a figure
+if t_done gt 16.3u
+  echo "whole: done at $&t_done s, too late for the held windows"
+else
+  meas tran vod_zero avg vod from = 17.5u to = 18.5u
+  meas tran id_zero avg id from = 17.5u to = 18.5u
+  meas tran vod_pos avg vod from = 20.25u to = 20.75u
+  meas tran id_pos avg id from = 20.25u to = 20.75u
+  meas tran vod_neg avg vod from = 22.5u to = 23u
+  meas tran id_neg avg id from = 22.5u to = 23u
+  meas tran idd_avg avg supply_current from = 17.5u to = 18.5u
+  let rt = (vod_pos - vod_neg) / (id_pos - id_neg)
+
+  * Offset is the held output at balance over the transimpedance. The pin current at
+  * balance comes from the pins' voltage offset through the arms, which the trim has
+  * already nulled, so it is printed apart and never subtracted.
+  let offset_na = abs(vod_zero) / rt * 1e9
+  let id_zero_na = id_zero * 1e9
+  let rt_kohm = rt / 1e3
+  let power_uw = idd_avg * v(vdd)[0] * 1e6
+  let id_pos_ua = id_pos * 1e6
+  let id_neg_ua = id_neg * 1e6
+  echo "id_pos_ua = $&id_pos_ua"
+  echo "id_neg_ua = $&id_neg_ua"
+  echo "offset_na = $&offset_na"
+  echo "id_zero_na = $&id_zero_na"
+  echo "rt_kohm = $&rt_kohm"
+  echo "power_uw = $&power_uw"
+end
 if curves > 0
   let code = 32 * (v(xdut.t5) gt half) + 16 * (v(xdut.t4) gt half) + 8 * (v(xdut.t3) gt half) + 4 * (v(xdut.t2) gt half) + 2 * (v(xdut.t1) gt half) + (v(xdut.t0) gt half)
   let done_v = v(done)

@@ -10,7 +10,7 @@ a small cap. The cap is set by the slow settling before each trim decision.
 | Bench | Before | Now | Set by |
 |---|---|---|---|
 | whole | `tran 2n 28u` | `tran 2n 23u 0 20n`, KLU | a 50 ns cap turns a trim decision that sits on a tie |
-| startup | `tran 2n 38u` | `tran 2n 32u 0 20n`, KLU | as whole; it stops one clock cycle after done |
+| startup | `tran 2n 38u` | `tran 2n 37.5u 0 20n`, KLU | as whole; it stops once a ramp calibration of 20 us would have ended |
 | rt | operating points | the same, KLU | solver time only |
 | clock_gap, en_pulse, ramp_slow | 2 ns, 2 ns and 5 ns | 20 ns, KLU | as whole |
 | comp_offset | 0.1 ns | 0.25 ns | a 1 ns cap moves the decision time by 4 % at ss_cold |
@@ -21,7 +21,10 @@ a small cap. The cap is set by the slow settling before each trim decision.
 The whole bench is also shorter. Done rises at 15.25 us, and the held output is averaged
 at zero from 17.5 to 18.5 us, at +4 uA from 20.25 to 20.75 us and at -4 uA from 22.5 to
 23 us, each window starting at least 1.25 us after the event before it. A run whose done
-comes after 16.3 us stops with an error, because its zero window would not have settled.
+comes after 16.3 us prints its calibration time and power-down current but none of the
+held figures, because its zero window would not have settled, so the offset, transimpedance
+and power rows fail there as not measured. Done comes at 15.25 us in every run of the
+project so far, and at 16.25 us after one missed clock cycle.
 Runs with averages every 0.5 us after each event (extracted cells, 20 ns cap) showed the
 output within 10 uV of its value 6 us later from 1.5 us after a step and within 3 uV from
 1.25 us after done, at tt and ss_cold with 2 pF of wiring and at ff_hot, ff_hot_res_high
