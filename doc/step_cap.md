@@ -23,8 +23,9 @@ at zero from 17.5 to 18.5 us, at +4 uA from 20.25 to 20.75 us and at -4 uA from 
 23 us, each window starting at least 1.25 us after the event before it. A run whose done
 comes after 16.3 us prints its calibration time and power-down current but none of the
 held figures, because its zero window would not have settled, so the offset, transimpedance
-and power rows fail there as not measured. Done comes at 15.25 us in every run of the
-project so far, and at 16.25 us after one missed clock cycle.
+and power rows fail there as not measured. Done comes at 15.25 us without mismatch, and
+one cycle later, at 16.25 us, where power-good rises a cycle late (a review run saw it in
+mismatch sample 1 at ss_cold_res_low and 1.62 V).
 Runs with averages every 0.5 us after each event (extracted cells, 20 ns cap) showed the
 output within 10 uV of its value 6 us later from 1.5 us after a step and within 3 uV from
 1.25 us after done, at tt and ss_cold with 2 pF of wiring and at ff_hot, ff_hot_res_high
