@@ -27,8 +27,11 @@ vsense_n pin_n inn 0
 cwire_p inp 0 {cwire}
 cwire_n inn 0 {cwire}
 vidiff idiff 0 0
-cload_p outp 0 2p
-cload_n outn 0 2p
+* A row's at = {cload = ...} overrides this default, because signoff writes its
+* parameters after the deck.
+.param cload=2p
+cload_p outp 0 {cload}
+cload_n outn 0 {cload}
 
 * Differential drive of 1 A in all, so Vod reads in ohms
 iac_p 0 pin_p dc 0 ac 0.5

@@ -21,7 +21,10 @@ vt0 t0 0 0
 xdut vdd 0 inp inn outp outn ibias en clk cmp pg en_i clk_i hold t0 t1 t2 t3 t4 t5 ciia_core
 xsensor inp inn idiff ciia_bridge icm={icm} cwire={cwire}
 vidiff idiff 0 0
-cload_p outp 0 2p
-cload_n outn 0 2p
+* A row's at = {cload = ...} overrides this default, because signoff writes its
+* parameters after the deck.
+.param cload=2p
+cload_p outp 0 {cload}
+cload_n outn 0 {cload}
 
 .end
