@@ -210,12 +210,12 @@ proc group {name well ring rows} {
 # Second stage, loads and the CMFB diodes, mirrored about the axis
 set pmos {
     pmos {
-        {mos XM2P  sky130_fd_pr__pfet_01v8 4 0.5 7 vdd stage1_p outp}
+        {mos XM2P  sky130_fd_pr__pfet_01v8 4 0.5 10 vdd stage1_p outp}
         {mos XMLP  sky130_fd_pr__pfet_01v8 5 0.5 2 vdd cmfb stage1_p}
         {mos XMPE1 sky130_fd_pr__pfet_01v8 4 0.5 1 vdd cmfb_gate cmfb}
         {mos XMPE2 sky130_fd_pr__pfet_01v8 4 0.5 1 vdd cmfb_ref cmfb_ref}
         {mos XMLN  sky130_fd_pr__pfet_01v8 5 0.5 2 vdd cmfb stage1_n}
-        {mos XM2N  sky130_fd_pr__pfet_01v8 4 0.5 7 vdd stage1_n outn}
+        {mos XM2N  sky130_fd_pr__pfet_01v8 4 0.5 10 vdd stage1_n outn}
     }
 }
 
@@ -238,13 +238,13 @@ set pair [list pair $devices]
 # Tails, bleeders and sinks on the bias line
 set sinks {
     sinks {
-        {mos XMSINKP  sky130_fd_pr__nfet_01v8 4 2 7 vss itia outp}
+        {mos XMSINKP  sky130_fd_pr__nfet_01v8 4 2 10 vss itia outp}
         {mos XMBLEEDP sky130_fd_pr__nfet_01v8 2 2 1 vss itia stage1_p}
         {mos XMREF    sky130_fd_pr__nfet_01v8 4 2 1 vss itia itia}
         {mos XMTAIL   sky130_fd_pr__nfet_01v8 4 2 4 vss itia tail}
         {mos XMCTAIL  sky130_fd_pr__nfet_01v8 4 2 2 vss itia cmfb_tail}
         {mos XMBLEEDN sky130_fd_pr__nfet_01v8 2 2 1 vss itia stage1_n}
-        {mos XMSINKN  sky130_fd_pr__nfet_01v8 4 2 7 vss itia outn}
+        {mos XMSINKN  sky130_fd_pr__nfet_01v8 4 2 10 vss itia outn}
     }
 }
 
@@ -352,8 +352,8 @@ proc capacitor_pair {left right size left_nets right_nets inner top} {
 lassign [dict get $group_box pmos] x1 y1 x2 y2
 capacitor_pair XCSP XCSN 9.5 {cm_sense outp} {cm_sense outn} [expr {$x2 + 2.0}] [expr {$y2 - 1.5}]
 lassign [dict get $group_box pair] x1 y1 x2 y2
-capacitor_pair XCFP XCFN 15 {sum_p outn} {sum_n outp} [expr {$x2 + 2.0}] [expr {$y2 - 1.5}]
-capacitor_pair XCCP XCCN 26.5 {miller_p outp} {miller_n outn} 1.0 [expr {$group_top + 1.5}]
+capacitor_pair XCFP XCFN 14.5 {sum_p outn} {sum_n outp} [expr {$x2 + 2.0}] [expr {$y2 - 1.5}]
+capacitor_pair XCCP XCCN 30 {miller_p outp} {miller_n outn} 1.0 [expr {$group_top + 1.5}]
 
 # Trunks on metal3 in two mirrored fields, from the groups outwards
 # Outputs and the sense node have a trunk on each side, joined by every track.

@@ -280,28 +280,28 @@ C {sky130_fd_pr/pfet_01v8.sym} 380 -100 0 0 {name=MLN L=0.5 W=10 nf=2 mult=1 mod
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8.sym} 920 -100 0 0 {name=M2P L=0.5 W=28 nf=7 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 920 -100 0 0 {name=M2P L=0.5 W=40 nf=10 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8.sym} 1220 -100 0 0 {name=M2N L=0.5 W=28 nf=7 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1220 -100 0 0 {name=M2N L=0.5 W=40 nf=10 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8.sym} 920 460 0 0 {name=MSINKP L=2 W=28 nf=7 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 920 460 0 0 {name=MSINKP L=2 W=40 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8.sym} 1220 460 0 0 {name=MSINKN L=2 W=28 nf=7 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1220 460 0 0 {name=MSINKN L=2 W=40 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/res_high_po_0p69.sym} 760 80 3 0 {name=RZP L=9.5 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1060 160 3 0 {name=RZN L=9.5 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 880 80 3 0 {name=CCP model=cap_mim_m3_1 W=26.5 L=26.5 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1180 160 3 0 {name=CCN model=cap_mim_m3_1 W=26.5 L=26.5 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 650 -480 3 0 {name=CFP model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 650 -760 3 0 {name=CFN model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 880 80 3 0 {name=CCP model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1180 160 3 0 {name=CCN model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 650 -480 3 0 {name=CFP model=cap_mim_m3_1 W=14.5 L=14.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 650 -760 3 0 {name=CFN model=cap_mim_m3_1 W=14.5 L=14.5 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2460 240 0 0 {name=CSP model=cap_mim_m3_1 W=9.5 L=9.5 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2460 460 2 1 {name=CSN model=cap_mim_m3_1 W=9.5 L=9.5 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 100 0 0 {name=ME1 L=1 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
@@ -346,13 +346,13 @@ T {MLP, MLN: 12.5 uA load at low gm/ID to keep noise and CM loop gain down} 40 -
 T {MTAIL: 4 units, 20 uA pair tail, Vdsat near 0.14 V for ss_cold headroom} 40 640 0 0 0.2 0.2 {}
 T {MBLEEDP, MBLEEDN: half unit, 2.5 uA pulls stage 1 low} 460 670 0 0 0.2 0.2 {}
 T {to escape the all-low state, matched on both sides} 460 695 0 0 0.2 0.2 {}
-T {M2P, M2N: 35 uA at the load density, so stage 1 rests} 980 -170 0 0 0.2 0.2 {}
-T {at the load Vsg, gm sets the output pole} 980 -145 0 0 0.2 0.2 {}
-T {MSINKP, MSINKN: 7 units, 35 uA output sink,} 980 640 0 0 0.2 0.2 {}
+T {M2P, M2N: 50 uA at the load density, so stage 1 rests} 980 -170 0 0 0.2 0.2 {}
+T {at the load Vsg, gm keeps the output pole clear of the crossovers with 5 pF loads} 980 -145 0 0 0.2 0.2 {}
+T {MSINKP, MSINKN: 10 units, 50 uA output sink for 5 pF loads,} 980 640 0 0 0.2 0.2 {}
 T {Vdsat well below the 0.41 V low swing} 980 665 0 0 0.2 0.2 {}
 T {RZP, RZN: 5 kOhm nulling resistor, zero near the output pole} 700 110 0 0 0.2 0.2 {}
-T {CCP, CCN: 1.4 pF Miller cap, differential crossover near 9 MHz} 1000 200 0 0 0.2 0.2 {}
-T {CFP, CFN: Cf 0.45 pF, Rf Cf pole near 3.5 MHz, so a 10 pF sensor still leaves 1.35 MHz} 400 -830 0 0 0.2 0.2 {}
+T {CCP, CCN: 1.8 pF Miller cap, so both loops keep 55 deg with 5 pF loads} 1000 200 0 0 0.2 0.2 {}
+T {CFP, CFN: Cf 0.42 pF, Rf Cf pole near 3.8 MHz, so a 10 pF sensor still leaves 1.35 MHz; down from 0.45 pF to win back what the stiffer loops cost} 400 -830 0 0 0.2 0.2 {}
 T {CSP, CSN: 180 fF across the sense resistor, large against the drawn sense node} 2200 620 0 0 0.2 0.2 {}
 T {cancels its pole with the gate load} 2200 645 0 0 0.2 0.2 {}
 T {MCTAIL: 2 units, 10 uA tail of the CM error amplifier} 2600 640 0 0 0.2 0.2 {}
