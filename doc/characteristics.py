@@ -36,6 +36,8 @@ ROWS = [
     ("ciia", "pm_differential", "Phase margin, differential loop", "icm 10 and 30 uA"),
     ("ciia", "pm_cmfb", "Phase margin, CMFB loop", "icm 10 and 30 uA"),
     ("ciia", "pm_separation_source", "Phase margin, separation loop", "0 and 10 pF wiring"),
+    ("ciia", "pm_differential_load", "Phase margin, differential loop", "6 pF load, icm 10 and 30 uA"),
+    ("ciia", "pm_cmfb_load", "Phase margin, CMFB loop", "6 pF load, icm 10 and 30 uA"),
     ("ciia", "model_transimpedance", "Model against transistor Rt", "same corner"),
     ("ciia", "model_rt", "Model transimpedance", "parameters from block runs"),
     ("ciia", "model_bandwidth", "Model against transistor bandwidth", "same corner, 2 pF wiring"),

@@ -456,3 +456,15 @@ list (``signoff/pending``).
      - The row keeps the 4 to 8 uA of ``cg_quiescent``; the aim is stated as unmet here
        and in the failure notes.
      - ``skew_cg_quiescent``.
+   * - 48
+     - With 5 pF on each output, as an ADC's sampling input can present, the differential
+       and CMFB loops kept 47.5 and 45.3 degrees at ff_hot (crossovers 9.6 and 7.3 MHz,
+       icm 10 and 30 uA), and 55 degrees held only to about 2.9 pF. The outputs were
+       stated for 2 pF, and no row ran another load.
+     - serious
+     - The second stage carries 50 uA a side (from 35), the Miller capacitors are 1.8 pF
+       (from 1.4) and Cf is 0.42 pF (from 0.45) to keep the bandwidth. The outputs are
+       stated for 0 to 6 pF; the margins fall below 55 degrees between 6.5 and 7 pF.
+     - Project rows ``pm_differential_load`` and ``pm_cmfb_load`` (6 pF, icm 10 and 30 uA)
+       and ``skew_pm_differential_load`` and ``skew_pm_cmfb_load``; ``signoff sim`` runs of
+       loop_dm and loop_cmfb at 0 pF.

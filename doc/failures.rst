@@ -377,6 +377,45 @@ ss_cold (``signoff sim`` of loop_cmfb on the extracted TIA). Widening the CMFB p
 ME2 from 4 to 12 um, tried for the supply detector's headroom, took 6.6 degrees off again
 on the schematics and was not kept.
 
+Loop margins with more than 2 pF on the outputs
+-----------------------------------------------
+
+With 5 pF on each output instead of the testbenches' 2 pF, the drawn TIA kept only 47.5
+degrees in the differential loop and 45.3 degrees in the CMFB loop at ff_hot (crossovers
+9.6 and 7.3 MHz, icm 10 and 30 uA alike). At 4 pF it kept 52.0 and 49.4 degrees and at
+3 pF 57.7 and 54.3 degrees, so 55 degrees held only to about 2.9 pF. The second stage's
+0.41 mS then set its output pole close to both crossovers. The attempts below ran at
+ff_hot and 5 pF on the schematics of every cell, which read about 2 degrees high for the
+differential loop and 5.5 degrees high for the CMFB loop against the extracted cells.
+
+1. RZP and RZN from 9.5 to 14 um gave 58.4 and 57.0 degrees, too little to survive
+   extraction.
+2. RZ at 19 um gave 67.4 and 63.6 degrees. With no load, the differential loop gain then
+   flattened above the nulling zero and stayed above unity up to 42 MHz at ff_hot and
+   72 MHz at ss_cold_res_low, and with RZ at 24 um up to 184 and 217 MHz (81 and 71 degrees).
+   A crossing that far out depends on parasitics that the extraction does not hold well,
+   so RZ alone was not kept.
+3. M2P, M2N, MSINKP and MSINKN from 7 to 10 units (35 to 50 uA a side) gave 60.5 and
+   60.1 degrees.
+4. Nine units with RZ at 16 um and Cf at 14.5 um gave 70.1 and 66.7 degrees, but with no
+   load at ss_cold the loop gain stayed near +2.5 dB from 20 to 100 MHz and crossed at
+   224 MHz (66 degrees).
+5. Nine units with CCP and CCN at 30 um gave 62.8 and 63.6 degrees, which would have left
+   about 58 degrees in the CMFB loop once extracted.
+
+Ten units with CCP and CCN at 30 um (1.8 pF) and RZ unchanged gave 66.2 and 66.2 degrees,
+and with no load both loops cross below 20 MHz. A better damped loop peaks less, so every
+attempt lowered the bandwidth at 10 pF of wiring a little (1.458 to 1.451 MHz at
+ff_hot_res_high with ten units alone). Cf therefore went from 15 to 14.5 um (0.45 to
+0.42 pF), which gave 1.485 MHz. This design was kept and drawn. On the extracted cells
+(commit 32ad48b, ``signoff sim`` of loop_dm and loop_cmfb at the five corners, icm 10 and
+30 uA) the lowest margins are 61.8 and 60.1 degrees at 5 pF, 57.9 and 56.9 degrees at
+6 pF, 56.2 and 55.5 degrees at 6.5 pF and 54.5 and 54.1 degrees at 7 pF, all at ff_hot,
+so the outputs are stated for up to 6 pF. The eight skewed corners keep 61.8 degrees or
+more at 6 pF. The worst bandwidth rose from 2.33 to 2.41 MHz and at 10 pF of wiring from
+1.44 to 1.48 MHz, the noise stayed at 4.95 pA/√Hz (ss_cold_res_low), and the power at tt
+rose from 376.8 to 433.6 uW (whole bench). The TIA grew from 14,025 to 16,213 um².
+
 CMRR in other mismatch draws
 ----------------------------
 

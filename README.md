@@ -30,11 +30,21 @@ and Icarus.
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | inp, inn | current in | sensor inputs, low impedance, held near 0.41 to 0.59 V at the locked corners and 0.26 to 0.73 V at the skewed ones; 10 to 30 uA of common-mode current each, ±2 uA of signal; 0 to 10 pF of source capacitance each; bridge balanced from en rising until done |
-| outp, outn | voltage out | common mode vdd/2, ±0.4 V each, for 2 pF each |
+| outp, outn | voltage out | common mode vdd/2, ±0.4 V each, 0 to 6 pF of load each (2 pF in the testbenches) |
 | ibias | current in | 5 uA from vdd |
 | en | logic in | high enables the bias and starts calibration; low powers down and resets the logic; may be tied to vdd, because calibration then starts once the supply passes 1.43 to 1.59 V |
 | clk | logic in | 1 MHz calibration clock |
 | done | logic out | calibration finished and code held |
+
+Each output may carry 0 to 6 pF besides the comparator inside the block. The
+differential and CMFB loops keep at least 55 degrees of phase margin over that range at the
+five design corners and the eight skewed ones, and the project rows `pm_differential_load`,
+`pm_cmfb_load` and their skewed equivalents hold them at 6 pF. In `signoff sim` runs of
+loop_dm and loop_cmfb on the extracted cells of commit 32ad48b (icm 10 and 30 uA), the
+lowest margins were 57.9 and 56.9 degrees at 6 pF (ff_hot), 61.8 and 60.1 degrees at 5 pF,
+and 90.4 and 80.9 degrees with no load (ff_hot). At 6.5 pF ff_hot still kept 56.2 and 55.5
+degrees, and at 7 pF it fell to 54.5 and 54.1 degrees, so 6 pF is the largest load stated.
+At the skewed corners the lowest was 61.8 degrees at 6 pF (CMFB, fs_low_hot).
 
 The search trims out whatever differential current flows while it runs. You must keep
 the bridge balanced (zero differential current) from en rising until done rises, because
@@ -167,7 +177,7 @@ NMOS and to its n-well's net around PMOS. The bias cell is not drawn yet.
 | Cell | Width × height (um) | Area (um²) | Matching |
 |---|---|---|---|
 | ciia_buffer | 193.1 × 142.8 | 27,570 | sinks in two rows A B B A and B A A B with end dummies; output and folding mirrors and their cascodes mirrored about the centre of their rows; pair M1, M2 and replica MR1 in one n-well on K; MN1, MNR, MN2 side by side |
-| ciia_tia | 90.1 × 155.7 | 14,025 | Rf of each side in six segments, interleaved A B B A with a dummy at each end; input pair in a common-centroid row with dummies; Miller, feedback and sense capacitors mirrored about the axis |
+| ciia_tia | 101.8 × 159.2 | 16,213 | Rf of each side in six segments, interleaved A B B A with a dummy at each end; input pair in a common-centroid row with dummies; Miller, feedback and sense capacitors mirrored about the axis |
 | ciia_dac | 145.4 × 155.3 | 22,582 | 63 units, the half-step unit and the return reference units in one common-centroid array inside a ring of dummy units; reference units beside it |
 | ciia_comp | 31.1 × 31.1 | 968 | whole cell mirrored about one axis, input pair in two units a side with dummies, output pairs crossing the axis twice |
 

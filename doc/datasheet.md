@@ -34,7 +34,7 @@ on the output gives the search its decisions.
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | inp, inn | current in | low impedance, held near 0.41 to 0.59 V at the five design corners and 0.26 to 0.73 V at the skewed process corners; 10 to 30 uA of common-mode current each and ±2 uA of signal (±4 uA differential); 0 to 10 pF of source capacitance each; the bridge must be balanced from en rising until done rises |
-| outp, outn | voltage out | common mode vdd/2, ±0.4 V each, for up to 2 pF each |
+| outp, outn | voltage out | common mode vdd/2, ±0.4 V each, for 0 to 6 pF of load each |
 | ibias | current in | 5 uA drawn from vdd by your reference; counted in the block's power |
 | en | logic in | high enables the bias and starts calibration; low powers down and resets the logic at once |
 | clk | logic in | 1 MHz calibration clock (the testbenches drive it with 1 ns edges through 1 kOhm) |
@@ -50,13 +50,27 @@ on the output gives the search its decisions.
 | Differential input current | -4 |  | 4 | uA |
 | Source capacitance per input | 0 | 2 | 10 | pF |
 | ibias |  | 5 |  | uA |
-| Load per output |  | 2 |  | pF |
+| Load per output | 0 | 2 | 6 | pF |
 | Calibration clock |  | 1 |  | MHz |
 
 The characteristics are given at 5 uA of ibias and with 2 pF on each output besides the
 comparator, which is what the testbenches use. Power-good stays high down to 1.63 uA of
 ibias (the highest over the corners and temperatures). Below it power-good falls and the
 logic is held in reset.
+
+You can load each output with up to 6 pF, for example an ADC's sampling input, besides
+the comparator inside the block. Over 0 to 6 pF the differential and CMFB loops keep at
+least 55 degrees of phase margin at the five design corners and at the skewed process
+corners, and the bandwidth rises slightly with the load. The table gives the margins at the
+heaviest corner, ff_hot, from `signoff sim signoff/ciia.toml loop_dm loop_cmfb --at cload=...`
+on the extracted cells of commit 32ad48b at icm 10 and 30 uA (the two agree within 0.02
+degrees). The margins fall below 55 degrees between 6.5 and 7 pF, so do not go beyond 6 pF.
+
+| Load per output (pF) | 0 | 2 | 5 | 6 | 7 (not supported) |
+|---|---|---|---|---|---|
+| Differential loop (deg) | 90.4 | 77.1 | 61.8 | 57.9 | 54.5 |
+| CMFB loop (deg) | 80.9 | 71.6 | 60.1 | 56.9 | 54.1 |
+| -3 dB bandwidth, 10 pF wiring, ff_hot_res_high (MHz) | | 1.483 | | 1.508 | |
 
 The figures below hold at the five design corners: tt (1.8 V, 27 C, icm 20 uA), ss_cold
 (ss, 1.62 V, -20 C, resistors and capacitors high, icm 30 uA), ff_hot (ff, 1.98 V, 85 C,
@@ -259,7 +273,7 @@ matches its schematic in LVS. The bias cell is not drawn yet.
 | Cell | Width × height (um) | Area (um²) |
 |---|---|---|
 | ciia_buffer | 193.1 × 142.8 | 27,570 |
-| ciia_tia | 90.1 × 155.7 | 14,025 |
+| ciia_tia | 101.8 × 159.2 | 16,213 |
 | ciia_dac | 145.4 × 155.3 | 22,582 |
 | ciia_comp | 31.1 × 31.1 | 968 |
 
