@@ -13,7 +13,9 @@ attempts. A fresh review of the model, the logic flow, the datasheet curves and 
 narrower sensing pair added cases 29 to 33. Runs of the signed-off design with other
 mismatch draws and at the skewed corners, and a reading of its model, make target and
 sources, added cases 34 to 42. A fresh review of those changes, run on the extracted
-cells, added cases 43 onwards. Each row gives the failing case, its
+cells, added cases 43 to 47. Work on the time that CI takes and on the findings of a
+review of the landed design added cases 48 to 52, and a fresh review of that work added
+cases 53 onwards. Each row gives the failing case, its
 severity, the fix, and the bench or run of this project that covers it. Where the
 covering part is not built yet, the row says so and the item stands in the pending
 list (``signoff/pending``).
@@ -468,3 +470,74 @@ list (``signoff/pending``).
      - Project rows ``pm_differential_load`` and ``pm_cmfb_load`` (6 pF, icm 10 and 30 uA)
        and ``skew_pm_differential_load`` and ``skew_pm_cmfb_load``; ``signoff sim`` runs of
        loop_dm and loop_cmfb at 0 pF.
+   * - 49
+     - The model's bandwidth missed the 5 % of ``model_bandwidth`` at conditions that the
+       model bench did not use: +5.76 % at tt with 10 pF of wiring and icm 30 uA, and
+       7.71 % at ss_cold with 10 pF and icm 10 uA (model bench widened to those conditions,
+       model unchanged, commit 551f064). The model's input was a fixed resistance, so its
+       pole did not move with the wiring or with the common-gate current.
+     - serious
+     - Pin capacitance, a common-gate conductance that falls with icm and a first pole
+       that follows the common-gate current, fitted from buffer block runs at icm 10 and
+       30 uA with the bias cell's own ib_buf current. Worst error 0.54 to 1.01 % at the five
+       corners (README, Model).
+     - ``model_bandwidth``, now the worst over 0, 2 and 10 pF and icm 10, 30 uA and the
+       corner's own, in one model bench run a corner.
+   * - 50
+     - ``make`` took 4 min 26 s in a fresh clone of commit 3532b51 while the README said
+       about a minute, printed nothing during its whole-circuit run, and printed its rows
+       twice under names (``function_typical``, ``calibration_temperature``) that do not
+       say what they hold.
+     - minor
+     - The whole bench's step cap and solver (``doc/step_cap.md``), a progress line for
+       each step, and each row printed once with its limit and a plain description. 51 s
+       in a fresh clone of commit ba17b57.
+     - Fresh-clone runs of ``make`` on both commits, recorded here.
+   * - 51
+     - signoff labelled the ``dac_span`` and ``dac_step`` rows "met" and every other row
+       "on the schematic", and the pending row ``netlist_label`` blamed the tool for it.
+       The label was true: those runs held the kit's standard cells ``buf_2`` and
+       ``nor2_1`` and the bias cell as netlists.
+     - minor
+     - The standard cells are simulated from the kit's layout, extracted with
+       capacitance only. Only the bias cell's schematic remains in the benches that hold
+       it, and ``netlist_label`` now names only the model bench's rows, whose model
+       figures signoff has no label for.
+     - Every row of ``signoff/ciia.toml`` (the run's note names ``ciia_bias`` alone);
+       ``signoff/pending``.
+   * - 52
+     - CI took 69 minutes on 8 cores for a 30-minute aim. The whole-circuit transients ran
+       at ngspice's default step cap of TSTEP (2 ns) for 28 us, with the default sparse
+       solver, and the six configurations ran one after another.
+     - serious
+     - TMAX set in every transient bench from what its figures need, KLU in the decks
+       that hold the whole amplifier, the whole bench shortened to 23 us and the startup
+       bench to 32 us, and the configurations run side by side. No row, corner, sample
+       or fault was removed.
+     - ``doc/step_cap.md`` (figures before and after at tt and ss_cold); the clean-clone
+       CI time in the README.
+   * - 53
+     - In a copy of the whole bench whose clock misses two cycles during the search, done
+       rose at 17.25 us (a calibration time of 16.25 us, legal) and the bench quit with an
+       error, so the calibration rows lost their figure too. Mismatch sample 1 at
+       ss_cold_res_low and 1.62 V already finishes at 16.254 us.
+     - minor
+     - The bench prints the calibration time and the power-down current first. A done
+       later than 16.3 us leaves the held figures unprinted, so only the offset,
+       transimpedance and power rows fail there, as not measured.
+     - A scratch copy of the whole bench with the limit at 10 us: the calibration row met
+       at 14.25 us, the offset row not measured (``doc/step_cap.md``).
+   * - 54
+     - The startup bench stopped at 32 us, so it could measure a calibration after the
+       supply ramp of at most 15 us against the row's 20 us. At fs_low_cold done came at
+       31.254 us, 0.75 us before the stop.
+     - minor
+     - The bench runs to 37.5 us.
+     - ``ramp_calibration``.
+   * - 55
+     - ``make`` printed 118 lines in a fresh clone: its 12 step lines among the echoed
+       xschem, iverilog and Magic commands and 84 lines of the Magic logs.
+     - minor
+     - The tool commands are no longer echoed, and the Magic logs stay in
+       ``build/layout``.
+     - A fresh-clone run of ``make``.
