@@ -74,4 +74,6 @@ side of zero, so codes 31 and 32 both appear there between solver settings and b
 the runs of one bench. The offset's magnitude is the same for either code. The
 power-down current moves by 0.02 %, because it is averaged over the first microsecond,
 where the cap sets the step. The settling time after enable moves by 6 ns at tt.
-`ramp_slow` (1 ms) was not rerun with either cap.
+The startup bench later ran to 37.5 us in place of 32 us (commit 1f926c8), with the same
+figures to the digits shown at both corners and 51.1 and 57.8 CPU-s. `ramp_slow` (1 ms)
+was not rerun with either cap.
