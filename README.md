@@ -326,8 +326,8 @@ SIGNOFF OPEN means that everything that failed is on the pending list
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the leaf cells, compiles the logic, draws the drawn cells and runs the whole-circuit bench once at tt, 27 C and 2 pF without mismatch (about a minute), then prints its rows by name |
-| `make test` | what CI runs: builds everything, runs the unit tests, runs `signoff run` whole on every configuration in `signoff/`, prints `signoff/pending`, and ends with the verdict line of each configuration |
+| `make` | netlists the leaf cells, compiles the logic, draws the drawn cells and runs the whole-circuit bench once at tt, 27 C and 2 pF without mismatch, with a line for each step, then prints each of the bench's rows once with its figure, limit and a plain description (about a minute in a fresh clone) |
+| `make test` | what CI runs: builds everything, runs the unit tests, runs `signoff run` whole on every configuration in `signoff/` (the six side by side, each log in `build/NAME.signoff.log`, printed once its run has ended), prints `signoff/pending`, and ends with the verdict line of each configuration |
 | `make layout` | draws every cell that has a script in `layout/` into `build/layout/CELL.gds` |
 | `make model` | compiles the Verilog-A model into `build/model/ciia_amp.osdi` |
 | `make flow` | takes the calibration logic through the OpenROAD flow into `build/flow` and prints violations and slack |
@@ -346,3 +346,4 @@ SIGNOFF OPEN means that everything that failed is on the pending list
 - `doc/records/records.md` holds the model's long records (calibration over the trim range, linearity).
 - `doc/design_review.rst` holds the review findings and the bench or run that covers each.
 - `doc/failures.rst` holds the design failures met so far, with their causes and fixes.
+- `doc/step_cap.md` gives the step cap and solver of each transient bench, with its figures before and after.
