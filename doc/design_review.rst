@@ -515,7 +515,7 @@ list (``signoff/pending``).
        bench to 32 us, and the configurations run side by side. No row, corner, sample
        or fault was removed.
      - ``doc/step_cap.md`` (figures before and after at tt and ss_cold); the clean-clone
-       CI time in the README.
+       CI run of commit 8c41ec4, 25.7 minutes and about 183 CPU-minutes (README, Results).
    * - 53
      - In a copy of the whole bench whose clock misses two cycles during the search, done
        rose at 17.25 us (a calibration time of 16.25 us, legal) and the bench quit with an

@@ -88,78 +88,92 @@ whose units are a bus instance that ngspice cannot name (pending list).
 ## Results
 
 The buffer core, the TIA, the DAC and the comparator are drawn, and every bench that
-holds them simulates their extracted netlists (capacitance only). The bias cell is still
-simulated from its schematic, with junction areas. Every figure below comes from the
-`signoff run` that `make test` made in the clean-clone CI run of commit 78268ad
-(2026-12-23), at the five corners tt, ss_cold, ff_hot, ff_hot_res_high and
-ss_cold_res_low and, where a row is set so, at icm of 10 and 30 uA, at 0 and 10 pF of
-sensor wiring and at -20, 27 and 85 C. CMRR and offset are the worst of 16 fixed-seed
-mismatch samples at 1.62 V, at tt in the locked rows and at the other four corners in
-the project's rows. The sensor model puts 2 pF of wiring on each input unless a row sets
-it. The source column says whether a figure comes from transistors with the drawn cells
-extracted, from the bias cell's schematic alone, from the Verilog-A model or from the
-logic. signoff itself prints every row of this configuration as "on the schematic"
-(pending row ``netlist_label``). The run writes its own table to
-`build/signoff/ciia/spec/table.md`.
+holds them simulates their extracted netlists (capacitance only), as it does the kit's
+standard cells between the logic and the analog blocks. The bias cell is still simulated
+from its schematic, with junction areas. Every figure below comes from the `signoff run`
+that `make test` made in the clean-clone CI run of commit 8c41ec4 (2026-12-23), at the
+five corners tt, ss_cold, ff_hot, ff_hot_res_high and ss_cold_res_low and, where a row is
+set so, at icm of 10 and 30 uA, at 0 and 10 pF of sensor wiring, at 6 pF of output load
+and at -20, 27 and 85 C. CMRR and offset are the worst of 16 fixed-seed mismatch samples
+at 1.62 V, at tt in the locked rows and at the other four corners in the project's rows.
+The sensor model puts 2 pF of wiring on each input and the benches 2 pF on each output
+unless a row sets them. The source column says whether a figure comes from transistors
+with the drawn cells extracted, from the bias cell's schematic alone, from the Verilog-A
+model or from the logic. signoff labels a row "on the schematic" wherever its bench holds
+the bias cell, also for the model's rows (pending row `netlist_label`). The run writes
+its own table to `build/signoff/ciia/spec/table.md`.
 
 | Row | Limit | Worst | Where | Bench | Source |
 |---|---|---|---|---|---|
-| transimpedance (kOhm) | 160 to 240 | 161.9 to 236.4 (197.0 and 198.0 at tt) | ss_cold_res_low and ff_hot_res_high | rt | extracted |
-| bandwidth (MHz) | ≥ 1 | 2.33 | ff_hot_res_high, icm 30 uA | ac | extracted |
-| phase margin, differential (deg) | ≥ 55 | 64.7 | ff_hot, icm 30 uA | loop_dm | extracted |
-| phase margin, CMFB (deg) | ≥ 55 | 60.2 | ff_hot | loop_cmfb | extracted |
+| transimpedance (kOhm) | 160 to 240 | 161.9 to 236.4 (197.0 and 198.1 at tt) | ss_cold_res_low and ff_hot_res_high | rt | extracted |
+| bandwidth (MHz) | ≥ 1 | 2.41 | ff_hot_res_high, icm 30 uA | ac | extracted |
+| phase margin, differential (deg) | ≥ 55 | 77.1 | ff_hot, icm 30 uA | loop_dm | extracted |
+| phase margin, CMFB (deg) | ≥ 55 | 71.6 | ff_hot, icm 10 uA | loop_cmfb | extracted |
 | phase margin, separation (deg) | ≥ 55 | 80.6 | ss_cold_res_low, icm 10 uA | loop_sep | extracted |
 | start-up (us) | ≤ 6 | 3.76 | ss_cold | startup | extracted |
 | CMRR at 100 kHz, tt (dB) | ≥ 40 | 51.9 | icm 10 uA, sample 4 | cmrr | extracted |
-| offset after calibration, tt (nA) | ≤ 200 | 34.9 | sample 5 | whole | extracted |
+| offset after calibration, tt (nA) | ≤ 200 | 46.1 | sample 9 | whole | extracted |
 | calibration time (us) | ≤ 20 | 14.25 | every corner | whole | extracted |
-| power at tt, 1.8 V (uW) | ≤ 500 | 376.8 | tt | whole | extracted |
-| transimpedance, whole circuit (kOhm) | 160 to 240 | 161.9 to 236.4 (197.4 at tt) | ss_cold_res_low and ff_hot_res_high | whole | extracted |
+| power at tt, 1.8 V (uW) | ≤ 500 | 433.6 | tt | whole | extracted |
+| transimpedance, whole circuit (kOhm) | 160 to 240 | 161.9 to 236.5 (197.5 at tt) | ss_cold_res_low and ff_hot_res_high | whole | extracted |
 | input noise at 100 kHz (pA/√Hz), stretch | ≤ 5 | 4.95 | ss_cold_res_low | noise | extracted |
 | logic bench failures, unknown outputs | 0, 0 | 0, 0 |  | logic | RTL in Icarus |
-| model against transistors (%) | ≤ 3 | 0.028 | ff_hot | model | model against extracted cells |
+| model against transistors (%) | ≤ 3 | 0.015 | ss_cold | model | model against extracted cells |
 | route violations, setup and hold slack (ns) | 0, ≥ 0, ≥ 0 | 0, 449.09, 0.109 | setup at slow, hold at fast | flow | routed logic |
 
 The project adds rows of its own that cover findings of the design review.
 
 | Row | Limit | Worst | Where | Bench | Source |
 |---|---|---|---|---|---|
-| CMRR at 100 kHz, other corners (dB) | ≥ 40 | 50.8 | ss_cold, icm 10 uA, sample 4 | cmrr | extracted |
+| CMRR at 100 kHz, other corners (dB) | ≥ 40 | 50.7 | ss_cold, icm 10 uA, sample 4 | cmrr | extracted |
 | CMRR aim, tt (dB), stretch | ≥ 46 | 51.9 | icm 10 uA, sample 4 | cmrr | extracted |
-| offset after calibration, other corners (nA) | ≤ 200 | 40.4 | ff_hot_res_high, sample 10 | whole | extracted |
-| transimpedance over 16 samples at the resistor corners (kOhm) | 160 to 240 | 156.1 to 239.8, 8 of 64 runs outside (open) | ss_cold_res_low, sample 10 | rt | extracted |
+| offset after calibration, other corners (nA) | ≤ 200 | 37.2 | ss_cold_res_low, sample 15 | whole | extracted |
+| transimpedance over 16 samples at the resistor corners (kOhm) | 160 to 240 | 156.1 to 240.2, 8 of 64 runs outside (open) | ss_cold_res_low, sample 10 | rt | extracted |
 | separation phase margin, 0 and 10 pF (deg) | ≥ 55 | 63.9 | ss_cold_res_low, 10 pF, icm 10 uA | loop_sep | extracted |
 | level shifter phase margin (deg) | ≥ 55 | 93.8 | ss_cold, icm 30 uA | loop_fvf | extracted |
 | level shifter phase margin, 0 and 10 pF (deg) | ≥ 55 | 78.8 | ss_cold, 0 pF, icm 30 uA | loop_fvf | extracted |
-| bandwidth, 0 and 10 pF (MHz) | ≥ 1.35 | 1.44 | ff_hot_res_high, 10 pF, icm 30 uA | ac | extracted |
-| offset after calibration, 0 and 10 pF (nA) | ≤ 200 | 33.2 | ff_hot_res_high, 10 pF | whole | extracted |
+| differential phase margin, 6 pF on each output (deg) | ≥ 55 | 57.9 | ff_hot, icm 30 uA | loop_dm | extracted |
+| CMFB phase margin, 6 pF on each output (deg) | ≥ 55 | 56.9 | ff_hot, icm 10 uA | loop_cmfb | extracted |
+| bandwidth, 0 and 10 pF (MHz) | ≥ 1.35 | 1.48 | ff_hot_res_high, 10 pF, icm 30 uA | ac | extracted |
+| offset after calibration, 0 and 10 pF (nA) | ≤ 200 | 33.2 | ff_hot_res_high, 0 pF | whole | extracted |
 | calibration time, 0 and 10 pF and -20 to 85 C (us) | ≤ 20 | 14.25 | every corner | whole | extracted |
-| calibration after a supply ramp with en high (us) | ≤ 20 | 13.25 | ss_cold_res_low | startup | extracted |
+| calibration after a supply ramp with en high (us) | ≤ 20 | 13.25 | ss_cold | startup | extracted |
 | trim span at the input (uA) | ≥ 3.6 | 3.937 | ss_cold | dac | extracted |
 | trim step at the input (nA) | 56.25 to 68.75 | 62.49 to 62.56 | every corner | dac | extracted |
 | common-gate quiescent current (uA) | 4 to 8 | 4.77 to 6.70 | every corner | buffer | extracted |
 | power-good supply level on a slow ramp (V) | 1.4 to 1.6 | 1.426 to 1.591 | every corner | bias_ramp | schematic |
 | ibias at which power-good falls, -20 to 85 C (uA) | 0.25 to 3.5 | 0.55 to 1.63 | every corner | bias_ramp | schematic |
-| model transimpedance (kOhm) | 160 to 240 | 161.8 to 236.3 | ss_cold_res_low and ff_hot_res_high | model | model |
-| model bandwidth against transistors (%) | ≤ 5 | 3.63 | ff_hot | model | model against extracted cells |
+| model transimpedance (kOhm) | 160 to 240 | 161.9 to 236.4 | ss_cold_res_low and ff_hot_res_high | model | model |
+| model bandwidth against transistors, 0 to 10 pF and icm 10 to 30 uA (%) | ≤ 5 | 3.23 | ss_cold_res_low, 0 pF, icm 10 uA | model | model against extracted cells |
 
 Every drawn cell passes DRC in the kit's KLayout deck and in Magic, and LVS matches its
-schematic. All six configurations ran on a clean clone with an empty HOME through
-`.ci/run` (69 minutes on 8 cores, over the 30 minutes aimed at; pending row `ci_time`).
-`signoff/ciia.toml` ended SIGNOFF OPEN: 35 of 36 rows met, the one open row being the
-transimpedance over mismatch at the resistor corners (above, pending), and its four
-planted faults caught (inverted comparator decision in the logic, common-gate gates on a
-fixed bias in the drawn core, and Rf at half length in the drawn TIA twice, caught by the
-transimpedance row and by the model's transimpedance row). `signoff/ciia_skew.toml` ended
-SIGNOFF OPEN: the common-gate current (4.21 to 7.64 uA), the bandwidth at 10 pF (at least
-1.48 MHz) and the four loop margins (at least 64.2 degrees) met their rows at every
-skewed corner, while at fs, 1.62 V, -20 C 3 of 16 samples never finish calibration,
-because the supply detector trips at 1.62 V (pending, out of reach with this detector).
+schematic. All six configurations ran side by side on a clean clone with an empty HOME
+and a copy of the shared folder beside it, through `.ci/run`, in 25.7 minutes on 8 cores
+(1539 s of wall time, 10,604 s of user and 358 s of system CPU time, about 183
+CPU-minutes), within the 30 minutes aimed at; `signoff/ciia.toml` took 21.4 minutes of
+spec runs and 4.0 minutes of faults. The transient benches cap their step from what
+their figures need and solve with KLU (`doc/step_cap.md`), which took the run from 69
+minutes. `signoff/ciia.toml` ended SIGNOFF OPEN: 37 of 38 rows met, the one open row
+being the transimpedance over mismatch at the resistor corners (above, pending), and its
+four planted faults caught (inverted comparator decision in the logic, common-gate gates
+on a fixed bias in the drawn core, and Rf at half length in the drawn TIA twice, caught
+by the transimpedance row and by the model's transimpedance row).
+`signoff/ciia_skew.toml` ended SIGNOFF OPEN: the common-gate current (4.21 to 7.64 uA),
+the bandwidth at 10 pF (at least 1.51 MHz) and the six loop margins (at least 61.8
+degrees, with 6 pF on each output included) met their rows at every skewed corner, while
+at fs, 1.62 V, -20 C 3 of 16 samples never finish calibration, because the supply
+detector trips at 1.62 V (pending, out of reach with this detector).
 `signoff/ciia_buffer.toml`, `ciia_tia.toml`, `ciia_dac.toml` and `ciia_comp.toml` ended
 SIGNOFF PASS, the buffer's with its two planted faults caught by LVS.
 
+Against the CI run of commit 78268ad, the power (376.8 to 433.6 uW), the two TIA loop
+margins, the bandwidths and the worst offset at tt (34.9 to 46.1 nA, sample 9) moved,
+because the TIA's second stage now carries 50 uA a side and its Miller capacitors are
+larger so that the outputs can drive 6 pF (design review, case 48). The figures that the
+step cap and the solver alone move are in `doc/step_cap.md`.
+
 The noise row is a `.noise` estimate of the calibrated amplifier, because ngspice has no
-periodic noise analysis. The CMRR aim of 46 dB is met in that run (worst 50.8 dB over 16
+periodic noise analysis. The CMRR aim of 46 dB is met in that run (worst 50.7 dB over 16
 samples at every corner). The review runs on the schematics with other seeds, the
 skewed corners and the common-gate current over mismatch are in `doc/design_review.rst`
 (cases 34 to 47) and `doc/failures.rst`. Figures at crossings beyond the locked corners
@@ -223,7 +237,7 @@ minimum RC.
 | slow | ss_100C_1v60 | 449.09 | 0.582 |
 | fast | ff_n40C_1v95 | 449.64 | 0.109 |
 
-These figures come from the flow bench in the clean-clone CI runs of commits fbf0177 and 78268ad (the worst slacks agree),
+These figures come from the flow bench in the clean-clone CI runs of commits fbf0177, 78268ad and 8c41ec4 (the worst slacks agree),
 which also found no detailed-route violations. Setup slack is set by the comparator decision, which
 `flow/constraint.sdc` launches 50 ns after the falling clock edge that strobes the
 comparator. en and pg only reset the logic, and the release is synchronised by two
@@ -280,17 +294,18 @@ with curves=1 also writes the 17-point transfer that the linearity record reads.
 
 | Corner | Rt model (kOhm) | Rt transistors (kOhm) | Error (%) | Bandwidth model (MHz) | Bandwidth transistors (MHz) | Worst bandwidth error (%) | Where |
 |---|---|---|---|---|---|---|---|
-| tt | 197.45 | 197.45 | 0.002 | 3.149 | 3.145 | 0.84 | 10 pF, 30 uA |
-| ss_cold | 216.10 | 216.06 | 0.015 | 2.670 | 2.661 | 0.54 | 0 pF, 10 uA |
-| ff_hot | 177.10 | 177.11 | 0.008 | 3.673 | 3.686 | 1.01 | 10 pF, 10 uA |
-| ff_hot_res_high | 236.39 | 236.40 | 0.006 | 2.374 | 2.363 | 0.94 | 0 pF, 10 uA |
-| ss_cold_res_low | 161.90 | 161.88 | 0.015 | 4.314 | 4.319 | 0.62 | 10 pF, 10 uA |
+| tt | 197.49 | 197.49 | 0.0005 | 3.252 | 3.234 | 2.47 | 0 pF, 10 uA |
+| ss_cold | 216.14 | 216.11 | 0.015 | 2.789 | 2.753 | 2.27 | 0 pF, 10 uA |
+| ff_hot | 177.14 | 177.16 | 0.007 | 3.745 | 3.763 | 2.56 | 0 pF, 10 uA |
+| ff_hot_res_high | 236.43 | 236.45 | 0.006 | 2.470 | 2.443 | 2.33 | 0 pF, 10 uA |
+| ss_cold_res_low | 161.95 | 161.92 | 0.015 | 4.402 | 4.393 | 3.23 | 0 pF, 10 uA |
 
-These figures come from `signoff sim signoff/ciia.toml model --corner CORNER --samples 0`
-at each corner on commit 5100b26 (buffer, TIA, DAC and comparator extracted, bias cell
-from its schematic), not from a CI run. The transimpedance and the two bandwidths are at
-the corner's own icm and 2 pF, and the last two columns give the worst of the 6 or 9
-conditions. A bench run takes 94 to 131 CPU-s a corner.
+These figures come from the model bench in the clean-clone CI run of commit 8c41ec4
+(buffer, TIA, DAC and comparator extracted, bias cell from its schematic). The
+transimpedance and the two bandwidths are at the corner's own icm and 2 pF, and the last
+two columns give the worst of the 6 or 9 conditions. On the TIA before its second stage
+was made stiffer (commit 5100b26, `signoff sim` at each corner) the worst error was 0.54
+to 1.01 %. A bench run takes 94 to 131 CPU-s a corner.
 
 The project rows `model_rt` and `model_bandwidth` hold the model's own transimpedance
 between 160 and 240 kOhm and its bandwidth within 5 % of the transistors' at every one
