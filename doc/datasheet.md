@@ -173,9 +173,9 @@ These figures come from the benches `psrr`, `swing`, `en_pulse` and `clock_gap`,
 design of commit 6fc4312, with the comparator from its schematic and without mismatch. The
 supply rejection therefore shows the circuit's symmetry alone, and mismatch will raise it.
 They were not rerun after the TIA's second stage went from 35 to 50 uA a side for 6 pF
-loads, so the swing and rejection of the present TIA may differ a little. The en_pulse
-and clock_gap figures were run again with the present step cap (step-cap record in the
-documents) and agree.
+loads, so the swing and rejection of the present TIA may differ a little. The step-cap
+record in the documents compares en_pulse and clock_gap before and after the step cap,
+on the circuits of commit 3532b51.
 
 | Parameter | Conditions | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|
