@@ -150,10 +150,9 @@ def fit_pins(levels, gain):
     """Common-gate conductance, its fall with the common-mode current, and the loss at each pin.
 
     levels holds the pin conductance, current gain, transadmittance corner and common-gate
-    current at the corner's
-    icm (first row) and at other common-mode currents. The gain falls as the pin
-    conductance does, because a fixed conductance at the pin takes a larger share:
-    gain = mirror_gain * (1 - g_loss / pin_g). The rest of the pin conductance is the
+    current at the corner's icm (first row) and at other common-mode currents. The gain
+    falls as the pin conductance does, because a fixed conductance at the pin takes a
+    larger share: gain = mirror_gain * (1 - g_loss / pin_g). The rest of the pin conductance is the
     common-gate stage's, whose logarithm is fitted as a line in the pin current through
     the corner's own point.
     """
