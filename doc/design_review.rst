@@ -491,7 +491,7 @@ list (``signoff/pending``).
      - minor
      - The whole bench's step cap and solver (``doc/step_cap.md``), a progress line for
        each step, and each row printed once with its limit and a plain description. 51 s
-       in a fresh clone of commit ba17b57, and 62 s with 21 lines of output on commit
+       in a fresh clone of commit ba17b57, and 62 s with 19 lines of output on commit
        58bfbaf, after the TIA's second stage was made stiffer.
      - Fresh-clone runs of ``make`` on both commits, recorded here.
    * - 51
