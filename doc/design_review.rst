@@ -14,11 +14,11 @@ narrower sensing pair added cases 29 to 33. Runs of the signed-off design with o
 mismatch draws and at the skewed corners, and a reading of its model, make target and
 sources, added cases 34 to 42. A fresh review of those changes, run on the extracted
 cells, added cases 43 to 47. Work on the time that CI takes and on the findings of a
-review of the landed design added cases 48 to 52, and a fresh review of that work added
-cases 53 onwards. Each row gives the failing case, its
-severity, the fix, and the bench or run of this project that covers it. Where the
-covering part is not built yet, the row says so and the item stands in the pending
-list (``signoff/pending``).
+review of the landed design added cases 48 to 52, a fresh review of that work added
+cases 53 to 55, and a reading of the datasheet's operating conditions case 56. Each
+row gives the failing case, its severity, the fix, and the bench or run of this
+project that covers it. Where the covering part is not built yet, the row says so and
+the item stands in the pending list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -542,3 +542,9 @@ list (``signoff/pending``).
      - The tool commands are no longer echoed, and the Magic logs stay in
        ``build/layout``.
      - A fresh-clone run of ``make``.
+   * - 56
+     - The datasheet named no ibias maximum, source resistance or current for Rt; more
+       of either fails calibration or separation margin, and a bridge reads below Rt.
+     - minor
+     - Stated in the documents.
+     - Pin resistance: model bench, five corners; the rest not rerun.

@@ -33,12 +33,30 @@ on the output gives the search its decisions.
 | Pin | Direction | Conditions |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| inp, inn | current in | low impedance, held near 0.41 to 0.59 V at the five design corners and 0.26 to 0.73 V at the skewed process corners; 10 to 30 uA of common-mode current each and ±2 uA of signal (±4 uA differential); 0 to 10 pF of source capacitance each; the bridge must be balanced from en rising until done rises |
+| inp, inn | current in | from a resistive bridge excited from 1.8 V (a source of higher resistance is not supported); 6.6 to 7.9 kOhm each to the differential signal (below); held near 0.41 to 0.59 V at the five design corners and 0.26 to 0.73 V at the skewed process corners; 10 to 30 uA of common-mode current each and ±2 uA of signal (±4 uA differential); 0 to 10 pF of source capacitance each; the bridge must be balanced from en rising until done rises |
 | outp, outn | voltage out | common mode vdd/2, ±0.4 V each, for 0 to 6 pF of load each |
-| ibias | current in | 5 uA drawn from vdd by your reference; counted in the block's power |
+| ibias | current in | 5 uA, at most 5 uA, drawn from vdd by your reference; counted in the block's power |
 | en | logic in | high enables the bias and starts calibration; low powers down and resets the logic at once |
 | clk | logic in | 1 MHz calibration clock (the testbenches drive it with 1 ns edges through 1 kOhm) |
 | done | logic out | high once calibration has finished and the code is held |
+
+The transimpedance Rt is the differential output voltage over the differential current
+that enters the pins. The pins are not a virtual ground: each presents about the
+common-gate stage's 1/gm to the differential signal, and twice that lies between inp and
+inn. The model bench's fit gives this input resistance Rin at each corner's own icm
+(`signoff sim signoff/ciia.toml model --corner C`, design of commit 433b078):
+
+| Corner | tt | ss_cold | ff_hot | ff_hot_res_high | ss_cold_res_low |
+|---|---|---|---|---|---|
+| icm (uA) | 20 | 30 | 10 | 10 | 30 |
+| Rin, each pin (kOhm) | 7.66 | 6.63 | 7.91 | 7.91 | 6.63 |
+
+A bridge keeps in its arms a share of its imbalance current, which grows as the arm
+resistance Ra at each pin falls, so Vod over the bridge's own imbalance current is
+Rt·Ra/(Ra + Rin), below Rt. A bridge excited from 1.8 V has Ra = (1.8 V − pin voltage)/icm.
+At ss_cold_res_low (ss, 1.62 V, -20 C, resistors low) and 30 uA the same runs give pins
+at 0.506 V, so Ra is 43.1 kOhm, and Rt of 161.9 kOhm becomes about 140 kOhm on the
+bridge's current, below 160 kOhm.
 
 ## Operating conditions
 
@@ -49,14 +67,22 @@ on the output gives the search its decisions.
 | Common-mode current per input | 10 | 20 | 30 | uA |
 | Differential input current | -4 |  | 4 | uA |
 | Source capacitance per input | 0 | 2 | 10 | pF |
-| ibias |  | 5 |  | uA |
+| ibias |  | 5 | 5 | uA |
 | Load per output | 0 | 2 | 6 | pF |
+| Excitation of the sensor bridge |  | 1.8 | 1.8 | V |
 | Calibration clock |  | 1 |  | MHz |
 
 The characteristics are given at 5 uA of ibias and with 2 pF on each output besides the
 comparator, which is what the testbenches use. Power-good stays high down to 1.63 uA of
 ibias (the highest over the corners and temperatures). Below it power-good falls and the
-logic is held in reset.
+logic is held in reset. ibias must not exceed 5 uA, because a higher current raises the
+supply detector's trip, and at ss, 1.62 V and -20 C a mismatch sample then never
+finishes calibration.
+
+The figures hold for a resistive bridge excited from 1.8 V, as the testbenches' sensor
+model is. A source of higher resistance, such as a bridge excited from a higher voltage
+or a current source, takes away the damping that the arms give the pins, so the
+separation loop does not keep its 55 degrees with 10 pF of wiring. It is not supported.
 
 You can load each output with up to 6 pF, for example an ADC's sampling input, besides
 the comparator inside the block. Over 0 to 6 pF the differential and CMFB loops keep at
@@ -221,8 +247,8 @@ as it stands from commit 8a59bb2.
 
 The transimpedance curve is Vod over the current that enters the wiring and the pins. Its
 -3 dB point lies a few percent from the bandwidth figure in the table, which is taken over
-the current injected at the sensor, a share of which the bridge arms take at high
-frequency.
+the current injected at the sensor. The bridge arms take a share of that current at
+every frequency, and a larger one at high frequency.
 
 ![Transimpedance against frequency](plot_transimpedance.png)
 
