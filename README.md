@@ -31,7 +31,7 @@ and Icarus.
 | vdd, vss | supply | 1.62 to 1.98 V |
 | inp, inn | current in | sensor inputs for a resistive bridge excited from 1.8 V (a source of higher resistance is not supported), 6.6 to 7.9 kOhm each to the differential signal in the model bench's fit at the five corners, held near 0.41 to 0.59 V at the locked corners and 0.26 to 0.73 V at the skewed ones; 10 to 30 uA of common-mode current each, ±2 uA of signal; 0 to 10 pF of source capacitance each; bridge balanced from en rising until done |
 | outp, outn | voltage out | common mode vdd/2, ±0.4 V each, 0 to 6 pF of load each (2 pF in the testbenches) |
-| ibias | current in | 5 uA from vdd, at most 5 uA |
+| ibias | current in | 5 uA from vdd, and no more |
 | en | logic in | high enables the bias and starts calibration; low powers down and resets the logic; may be tied to vdd, because calibration then starts once the supply passes 1.43 to 1.59 V |
 | clk | logic in | 1 MHz calibration clock |
 | done | logic out | calibration finished and code held |

@@ -35,7 +35,7 @@ on the output gives the search its decisions.
 | vdd, vss | supply | 1.62 to 1.98 V |
 | inp, inn | current in | from a resistive bridge excited from 1.8 V (a source of higher resistance is not supported); 6.6 to 7.9 kOhm each to the differential signal (below); held near 0.41 to 0.59 V at the five design corners and 0.26 to 0.73 V at the skewed process corners; 10 to 30 uA of common-mode current each and ±2 uA of signal (±4 uA differential); 0 to 10 pF of source capacitance each; the bridge must be balanced from en rising until done rises |
 | outp, outn | voltage out | common mode vdd/2, ±0.4 V each, for 0 to 6 pF of load each |
-| ibias | current in | 5 uA, at most 5 uA, drawn from vdd by your reference; counted in the block's power |
+| ibias | current in | 5 uA and no more, drawn from vdd by your reference; counted in the block's power |
 | en | logic in | high enables the bias and starts calibration; low powers down and resets the logic at once |
 | clk | logic in | 1 MHz calibration clock (the testbenches drive it with 1 ns edges through 1 kOhm) |
 | done | logic out | high once calibration has finished and the code is held |
@@ -79,7 +79,7 @@ logic is held in reset. ibias must not exceed 5 uA, because a higher current rai
 supply detector's trip, and at ss, 1.62 V and -20 C a mismatch sample then never
 finishes calibration.
 
-The figures hold for a resistive bridge excited from 1.8 V, as the testbenches' sensor
+The figures hold for a bridge on the excitation in the table, as the testbenches' sensor
 model is. A source of higher resistance, such as a bridge excited from a higher voltage
 or a current source, takes away the damping that the arms give the pins, so the
 separation loop does not keep its 55 degrees with 10 pF of wiring. It is not supported.
